@@ -1,0 +1,36 @@
+# pelbuck build and checks
+
+ROOT := $(abspath .)
+BUILD := build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl heavy check signoff pending clean
+
+all: rtl
+
+# sequencer compiled for d_cosim
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(BUILD)/rtl
+	@echo "compiling the sequencer for d_cosim"
+	iverilog -g2012 -o $@ $<
+
+# main job: heavy bench at typical
+heavy: rtl
+	signoff sim signoff/pelbuck.toml heavy --corner typical --samples 0
+
+# whole sign-off on every configuration
+check: rtl
+	@status=0; \
+	for config in $(CONFIGURATIONS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

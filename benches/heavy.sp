@@ -1,0 +1,30 @@
+pelbuck heavy load, 1.8 V at 150 mA, full width
+.param vref_value=0.9
+.param load_ohms=12
+.param il0=0.15
+.param bulk_cap=4.7u
+.param step_time=1
+.param step_size=0
+.param inject=0
+.param enabled=1
+.param wsel=3
+.include board.spice
+.include ../cells/pelbuck.spice
+.include ../cells/powerpath.spice
+.include steady_body.spice
+
+.control
+set num_threads=1
+save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmeasload)
++ i(l.xfilter.linductor) v(xdut.vc) v(xdut.xramp.trim)
+tran 0.5n 7u
+.include efficiency.control
+let vout_error_pct = 100*abs(vout_average-1.8)/1.8
+let control_current_ma = 1000*control_current
+echo "vout_error_pct = $&vout_error_pct"
+echo "efficiency_pct = $&efficiency"
+echo "control_current_ma = $&control_current_ma"
+echo "vout_average_v = $&vout_average"
+echo "stored_energy_pct = $&stored_pct"
+.endc
+.end

@@ -1,0 +1,8 @@
+pelbuck start-up at full width, sequencer acting
+.param wsel=3
+.param vout_start=0
+.include board.spice
+.include ../cells/pelbuck.spice
+.include ../cells/powerpath.spice
+.include startup_body.spice
+.end

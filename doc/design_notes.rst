@@ -1,0 +1,230 @@
+Design notes
+============
+
+Each entry records a design failure met while the blocks were built, with its cause and its fix.
+Figures come from schematic runs of the named bench and corner.
+
+Power stage and drivers
+-----------------------
+
+Power switch would not simulate
+   A 4.25 mm PMOS written as one device with ``nf=50`` stopped ngspice with "could not find a valid
+   modelname". The kit bins its g5v0d10v5 models by total width, and none reaches past 1 mm.
+   The segments are now written as 85 um and 100 um fingers with ``m``, which is also how they
+   are drawn.
+
+Low-side switch above its target
+   With 1.75 mm per segment the NMOS measured 0.32 ohm at full width against the 0.28 ohm target
+   (typical, VGS = 3.3 V). Each segment now has 2.0 mm of NMOS.
+
+Power PMOS leakage far below its budget
+   The plan held 3.0 uA of the 5 uA power-down budget for the power PMOS. Its leakage measured
+   37 nA for all four segments at fast_hot, 3.6 V, with SW at 0 V. The supervisor, which needs a
+   steady pull-up current, was allowed up to 0.8 uA in its place (below).
+
+Bias, supervisor and logic
+--------------------------
+
+Bias current drifted for 50 us
+   The bias bench showed the output current creeping from 11.1 to 10.0 uA over 50 us while every
+   node voltage stood still. The false current came from trapezoidal integration of the kit's MOS
+   charge model. Every deck now sets ``method=gear``, and the drift is gone (9.98 uA from 5 us on).
+
+Supervisor pull-up current
+   A plain long PMOS pull-up (0.42/20 um, gate at ground) took 1.85 uA from VIN at fast_hot. The
+   pull-ups are now gated by VDD, so they are strong only while VDD is absent, and the supervisor
+   takes 0.29 to 0.78 uA from VIN over the corners.
+
+PWM set window skipped by the simulator
+   The set window after the clock pulse was 0.6 ns wide. With a 1 ns step limit ngspice stepped
+   over it and the modulator bench counted 38 pulses in 40 cycles. The window is now 1.2 to 2.1 ns
+   (fast_hot to slow_cold), made by three inverters with 1 um channels.
+
+Error amplifier
+---------------
+
+Input pair in triode at 0 V input
+   With an NMOS mirror load the pair's drains sat at 0.62 to 0.65 V at fast_hot, above its sources.
+   A folded cascode now holds the folding nodes near 0.28 V.
+
+No headroom for cascodes at 1.62 V
+   pfet_01v8 needs about 1.0 V of gate voltage even at typical. Every PMOS in the amplifier is lvt.
+
+Mirror pole too low
+   A 40/4 um load mirror, chosen for offset, gave 29 MHz of GBW at typical. 5/2 um loads at 10 uA
+   put the pole near 50 MHz for an offset share of 0.3 mV.
+
+Gain lost at fast_hot with the wells on the tail
+   With 0 V at the inputs the pair had 0.04 V across it and the gain fell to 46 dB. The pair's wells
+   now go to VDD, and body effect lifts the tail; the gain is 80 dB.
+
+Load in triode behind a wide drive device
+   An 80/0.5 um second-stage device left the load mirror in triode at fast_hot (65 dB, 1 mV of
+   offset). The drive is now 20/0.5 um.
+
+Cascode current starved at fast_hot
+   Channel-length modulation ran an L = 1 um tail 19% high against the folding sinks, and the
+   cascodes were left with 1.7 uA. The tail is now L = 2 um and the sinks take 60 uA each.
+
+Right-half-plane zero
+   A 1 kohm nulling resistor is below 1/gm of the drive (about 1.85 kohm), and GBW was only 44 MHz
+   at slow_hot. 3.3 kohm with 1.0 pF gives 64 MHz.
+
+PWM comparator
+--------------
+
+Pair in triode at the ends of the input range
+   Diode loads held the pair's drains at 0.64 V, so at fast_hot with VC = 0.1 V the trip point
+   moved by 30 mV, and at slow_cold with VC = 0.75 V the tail was in triode. The pair now folds
+   into NMOS sinks and cascodes with resistor loads, which hold its drains near 0.3 V.
+
+Output stage offset
+   An inverter on the high-impedance node gave up to 13 mV of offset at fast_hot, because its
+   switching point does not follow the node. A PMOS copy of the mirror diode now drives the inverter
+   (offset below 0.5 mV).
+
+Offset of the lvt pair and small mirrors
+   A diode-loaded folded stage had 4.8 mV offset sigma. Resistor fold loads into a second NMOS-pair
+   stage gave 2.1 mV.
+
+Slow recovery
+   With resistor loads the first stage recovered in 2.95 ns at slow_hot. A smaller second pair and
+   an 80 uA second stage brought it to 1.86 ns.
+
+Copy device in another model bin
+   A narrow copy of a wide device fell into another size bin of the kit's models and gave 5 to
+   17 mV of offset. Copies now keep the length and a width of the same order.
+
+Ramp generator
+--------------
+
+V-to-I node stuck low
+   pfet_01v8 needs 1.3 V at 10 uA, so the current node sat at 0.31 V instead of 0.41 V. Every mirror
+   in the ramp is lvt.
+
+Base level jumped at each discharge
+   A bypass PMOS was wired with its gate on VDD, so the base had no decoupling and jumped 0.2 V.
+   Its gate now sits on the base node.
+
+V-to-I amplifier offset at slow_cold
+   A PMOS-input amplifier has no room near 0.4 V at 1.62 V, and gave -22 mV (-5.9% of gain).
+   PMOS followers lift both inputs.
+
+Servo driven the wrong way
+   The servo amplifier was switched on only during the 5 ns hold, its mirror never settled, and
+   charge injection set the balance. It is now an always-on degenerated amplifier that compares a
+   second hold capacitor with the target.
+
+Held peak lost at fast_hot
+   The track switch was still closing when the discharge began, and the sample dropped 75 mV. Two
+   more delay stages now precede the discharge.
+
+Base level carried into the peak
+   The node between the two transfer switches pulled the held peak towards the base (-46 mV). The
+   switches are now timed so that the node always holds a recent peak.
+
+Servo ringing
+   A loop gain near 1.9 per cycle with one cycle of lag rang at +9%. A 170 kohm degeneration sets
+   the gain near 0.4 per cycle.
+
+Preset node pulled off while disabled
+   Leakage from the servo mirror pulled the preset 70 mV off while en was low. A PMOS holds the
+   mirror off.
+
+Steering tail without headroom
+   A VDD/2 steering reference left the tail 0.18 V at typical. The reference is now a strong-inversion
+   lvt replica, one overdrive below VDD.
+
+Delay inverters overshooting the rails
+   Long-channel delay inverters kicked their outputs 0.25 V past the rails at 1.98 V. They are now
+   minimum inverters with 10 to 20 fF loads.
+
+Modulator gain set by the held ramp
+   In the loop the ramp was held at its base for the whole clock pulse (5.4 to 8.8 ns over the
+   corners), so with its peak servoed to VIN/4 it rose for only 41 to 45 ns, and the modulator gain
+   VIN/(slope x 50 ns) was 3.2 to 3.6 instead of 4. The VIN/4 target current is now switched off
+   while the ramp is discharged, so the servo sets the slope; the gain is within 2% of 4 at every
+   corner and pulse width (bench ramp).
+
+Servo too slow from a cold start
+   The servo moved about 4 mV per cycle in the loop and needed more than 2 us at slow_cold and
+   fast_hot. Two lvt devices that act only on large errors now pull the trim node, and it settles
+   within 0.51 us from anywhere between 0.3 and 1.2 V.
+
+Track switch too weak at slow_cold
+   A transmission gate near 0.8 V at 1.62 V and -40 C left the sample 86 mV behind the ramp. A
+   capacitor divider now samples three quarters of the ramp above its base, below 0.8 V, through
+   NMOS switches.
+
+Held peak lost or drooping
+   PMOS switch wells tied to their source side were forward biased (-60% gain at fast_hot), and an
+   lvt transfer switch leaked 7 nA at 105 C onto a 20 fF node. The wells go to VDD, and a standard
+   switch with a dummy and a 40 fF hold capacitor replaced it.
+
+Sample capacitor not emptied with short pulses
+   With a 5.4 ns clock pulse at slow_hot the gain read +8%. The discharge gate now falls a fixed RC
+   delay after the pulse, and the delay node is emptied during the pulse.
+
+Level shifter
+-------------
+
+Pulse width changed in the shifter
+   The first cut shrank a pulse by 0.63 ns at slow_hot, because its output rose through the 1 um
+   latch PMOS and fell through the 12 um NMOS. A first buffer with a low switching point now makes
+   both edges wait on the weak PMOS (within 0.06 ns at every corner).
+
+Current while forced off
+   The first cut drew 245 to 363 uA from VIN per shifter with force_off and its input both high,
+   because the clamp fought the latch. An NMOS in series with the setting branch, gated by the
+   inverted force_off, removes the fight (below 1 nA).
+
+Break-before-make
+-----------------
+
+Gaps short of the target
+   The first cut gave 0.72 to 1.10 ns per edge at typical, short of the 1.3 ns that the body-diode
+   budget assumes. A poly resistor now drives the next gate's own capacitance on each side; with no
+   MIM capacitor in the delay it grows only 1.13 times at slow_hot (1.9 ns).
+
+Shoot-through on narrow pulses
+   PWM pulses of 1.5 to 3 ns drove up to 150 mA per segment through both switches, because the
+   detectors read a half-on PMOS (gate near 1.8 V) as off. The detector stacks are now cut while
+   pon or non is high, and the delayed nets are held low.
+
+Stale all-off signal
+   A delay acting on both edges kept a stale "all off" about 0.5 ns too long. A reset device now
+   clears it at once, so only the turn-on is delayed.
+
+Gate edges above 1 ns
+   With the first last-inverter sizes the PMOS gate turned on in 1.13 ns at typical and 1.48 ns at
+   slow_hot. The last inverters are now twice as wide and their drivers follow; the edges are
+   0.57 to 0.82 ns over the corners.
+
+Converter
+---------
+
+Input-rail current in power-down
+   With every enable low but the clock running, the macro drew 14.7 uA from VIN at fast_hot. The
+   PWM latch still set on every clock pulse, so the PWM level shifter switched at 20 MHz. The latch
+   now sets only while drv_en is high.
+
+Sequencer counted two clock edges per cycle
+   In the start-up bench BIAS lasted 12 cycles instead of 24. The adc_bridge read the clock's
+   1 ns edge as unknown between its two thresholds, and Verilog takes 0 to x and x to 1 as two
+   rising edges. The bridge now has one threshold at VDD/2.
+
+Full-loop benches not settled
+   Started with ``uic``, every internal node began at 0 V. The error amplifier's tail rose from
+   0 V and kicked SS and FB by 0.5 V through the input pair, and the ramp servo started at 0 V, so
+   the output needed more than 10 us to settle. The benches now start from an operating point with
+   the slow nodes held (VOUT, the inductor current, SS, the network, VC, the servo and the ramp at
+   a consistent phase), run 1.5 us, and start again from the VC and servo voltages found.
+
+Benches
+-------
+
+Failed measures in ngspice
+   A failed ``meas`` can keep an earlier value or return 0, and ``>`` in a ``let`` or ``echo``
+   line of a control block redirects output to a file. Every bench sets each figure to a failing
+   value first and overwrites it only on success, and comparisons outside ``if`` and ``while`` use
+   ``gt`` and ``lt``.

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit was built, and again later by a second reading
+of the plan against the specification. Each finding below was a concrete failing case. The table
+gives the case, its severity, the fix now in the design and the sign-off row or bench run that
+covers it. Rows named in the last column are in ``signoff/pelbuck.toml`` or in the locked table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Error amplifier input pair out of headroom at slow_cold with VREF = 0.9 V, because both
+       inputs sat at 0.9 V.
+     - Serious
+     - FB = VOUT/4 and SS = VREF/2, so the inputs stay within 0 to 0.45 V; lvt input pair;
+       offset budget of 4 mV (3 sigma) because the divider multiplies it by 4.
+     - ``erramp_common_mode`` (slow_cold), ``regulation``, ``regulation_mismatch``
+   * - Modulator gain moving with absolute R and C (0.79 to 1.32 of typical), which took the
+       phase margin at slow_hot down to 22 to 35 deg.
+     - Serious
+     - Ramp amplitude 0.25 x VIN held by a servo against a VIN/4 divider; crossover lowered to
+       0.7 MHz; GBW of at least 40 MHz at the slow corners.
+     - ``ramp_gain`` at every corner, ``loop_stability``, ``erramp_stability``
+   * - Width advantage at 1.2 V, 50 mA only 1.5 to 1.9 points at slow_hot with the first Ron
+       targets.
+     - Serious
+     - Ron targets of 0.40 ohm (PMOS) and 0.28 ohm (NMOS); light-load budget kept at slow_hot.
+     - ``width_advantage``, ``width_advantage_slow_hot`` (reported at 3.5 points)
+   * - CPU budget counted benches, not runs, so a sign-off took at least 47 minutes on 8 cores.
+     - Serious
+     - Per-run budget; heavy shortened and started from an operating point; dead-time bench
+       kept to 132 ns.
+     - CPU time per run in the README
+   * - PWM latch losing its set pulse at slow_cold, because the comparator still held reset
+       when the set pulse ended.
+     - Serious
+     - Comparator reset blanked during the clock pulse; set on the pulse's trailing edge; pulse
+       longer than ramp discharge plus comparator recovery.
+     - ``pwm_one_pulse`` (slow_cold, 40 cycles)
+   * - VIN present while VDD is absent: level-shifter latches power up at random and a switch
+       can turn on.
+     - Serious
+     - Supervisor in the VIN domain forces every shifter to its off side and holds the
+       sequencer in reset until VDD and VIN are both up.
+     - ``supply_sequencing`` (VIN first and VDD first, mismatch samples)
+   * - Restart into a charged output: the synchronous NMOS rings the output down before SS
+       catches up; an offset can start DRIVE at 100% duty.
+     - Serious
+     - Low side held off until the first high-side pulse after drv_en; VC held below the ramp
+       base until ss_release.
+     - ``startup_prebias_time``, ``startup_prebias_overshoot``, ``startup_time``
+   * - Soft-start too slow at the slow corners (9 to 10 us with tau = 1.2 us).
+     - Minor
+     - tau = 1.0 us at typical, 1.2 us bias wait, 7 us SOFTSTART count.
+     - ``startup_time`` at every corner
+   * - Dead-time detectors unable to trip at 0.5 V from either rail with thick-oxide devices.
+     - Minor
+     - Detectors trip at a threshold from each rail; the released chain's delay covers the rest
+       of the swing; the bench measures the gap at abs(VGS) = 0.5 V.
+     - ``dead_time``, ``dead_time_mismatch``
+   * - Bias start-up bench too short for a 100 us supply ramp.
+     - Minor
+     - 40 us ramp in the requirement and in the bench.
+     - ``bias_startup``
+   * - Load-step ring ratio passing a loop with 22 deg of margin.
+     - Minor
+     - Phase margin measured by injection in the switching loop.
+     - ``loop_stability``
+   * - Line-step bench filtering the input edge: 50 mohm with 4.7 uF gave a 235 ns time constant,
+       so the VIN pin rose only 56 mV in the 100 ns of the source edge.
+     - Serious
+     - The line-step bench leaves the 4.7 uF out; the row checks the pin's own edge.
+     - ``line_step``, ``line_step_edge`` (VIN pin 3.3 to 3.6 V within 100 ns)
+   * - Start-up with 25% width selected: one segment cannot carry the soft-start inrush at
+       slow_hot, so the integrator winds up and the output overshoots.
+     - Serious
+     - The sequencer enables all four segments from DRIVE to the end of SOFTSTART and applies
+       the selected width only in PGOOD_WAIT.
+     - ``startup_quarter_time``, ``startup_quarter_overshoot``
