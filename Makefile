@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl heavy check signoff pending clean
+.PHONY: all rtl heavy measures check clean
 
 all: rtl
 
@@ -21,8 +21,12 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 heavy: rtl
 	signoff sim signoff/pelbuck.toml heavy --corner typical --samples 0
 
-# whole sign-off on every configuration
-check: rtl
+# measurement files against known answers
+measures:
+	python3 tests/run_measures.py
+
+# measurement tests, then the whole sign-off on every configuration
+check: rtl measures
 	@status=0; \
 	for config in $(CONFIGURATIONS); do \
 	  echo "signoff run $$config"; \

@@ -16,8 +16,9 @@ pelbuck heavy load, 1.8 V at 150 mA, full width
 .control
 set num_threads=1
 save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmeasload)
-+ i(l.xfilter.linductor) v(xdut.vc) v(xdut.xramp.trim)
-tran 0.5n 7u
++ i(l.xfilter.linductor)
+tran 0.5n 4.5u
+let window_start = 3u
 .include efficiency.control
 let vout_error_pct = 100*abs(vout_average-1.8)/1.8
 let control_current_ma = 1000*control_current
@@ -25,6 +26,9 @@ echo "vout_error_pct = $&vout_error_pct"
 echo "efficiency_pct = $&efficiency"
 echo "control_current_ma = $&control_current_ma"
 echo "vout_average_v = $&vout_average"
+echo "window_efficiency_pct = $&window_efficiency"
 echo "stored_energy_pct = $&stored_pct"
+echo "window_offset = $&window_offset"
+echo "window_periods = $&window_periods"
 .endc
 .end

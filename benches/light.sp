@@ -16,26 +16,29 @@ pelbuck light load, 1.2 V at 50 mA, at 25% and at full width
 .control
 set num_threads=1
 save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmeasload)
-+ i(l.xfilter.linductor) v(xdut.vc) v(xdut.xramp.trim)
++ i(l.xfilter.linductor)
 
 * quarter width
-tran 0.5n 7u
+tran 0.5n 4u
+let window_start = 2.5u
 .include efficiency.control
 set quarter_efficiency = $&efficiency
 set quarter_vout = $&vout_average
 set quarter_stored = $&stored_pct
+set quarter_window = $&window_efficiency
 
 * full width
 alterparam wsel=3
 reset
-tran 0.5n 7u
+tran 0.5n 4u
+let window_start = 2.5u
 .include efficiency.control
 let quarter = $quarter_efficiency
 let advantage = quarter - efficiency
-if quarter <= 0
+if quarter le 0
   let advantage = -999
 end
-if efficiency <= 0
+if efficiency le 0
   let advantage = -999
 end
 echo "efficiency_quarter_pct = $&quarter"
@@ -43,6 +46,8 @@ echo "efficiency_full_pct = $&efficiency"
 echo "advantage_pts = $&advantage"
 echo "vout_quarter_v = $quarter_vout"
 echo "vout_full_v = $&vout_average"
+echo "window_efficiency_quarter_pct = $quarter_window"
+echo "window_efficiency_full_pct = $&window_efficiency"
 echo "stored_energy_quarter_pct = $quarter_stored"
 echo "stored_energy_full_pct = $&stored_pct"
 .endc

@@ -1,5 +1,6 @@
 * Start-up with the sequencer acting
-* Parameters from the including deck: wsel (0 to 3) and vout_start (the pre-biased output).
+* Parameters from the including deck: wsel (0 to 3), vout_start (the pre-biased output) and
+* load_ohms.
 
 * integration
 * Trapezoidal integration leaves a slowly decaying false current in the kit's MOS charge model,
@@ -42,7 +43,7 @@ abridgeout [bias_en_d drv_en_d ss_release_d pgood_d seg3_d seg2_d seg1_d seg0_d]
 xdut vin_pin vdd_pin 0 0 sw vout vref clk bias_en drv_en ss_release seg_en0 seg_en1 seg_en2 seg_en3
 + supply_ok pelbuck
 xfilter sw vout outputfilter il0=0
-rload vout 0 12
+rload vout 0 {load_ohms}
 
 .ic v(vout)={vout_start} v(xfilter.cap)={vout_start} v(vin_board)={vin} v(vin_pin)={vin}
 + v(vin_source)={vin} v(vdd_pin)={vdd}
@@ -50,30 +51,9 @@ rload vout 0 12
 .control
 set num_threads=1
 save v(vout) v(enable) v(pgood) v(sw)
-tran 1n 12u uic
+tran 1n 11u uic
 
-* settling into the 2% band after enable
 let enable_time = 210.5n
-let low_exit = 0
-let high_exit = 0
-let final = -999
-let peak = -999
-meas tran low_exit when v(vout)=1.764 cross=last
-meas tran high_exit when v(vout)=1.836 cross=last
-meas tran final avg v(vout) from=11.5u to=12u
-meas tran peak max v(vout) from=enable_time to=12u
-let settle_us = 1e6*(max(low_exit, high_exit) - enable_time)
-if abs(final-1.8) > 0.036
-  let settle_us = 999
-end
-let overshoot_pct = 100*(peak-1.8)/1.8
-if overshoot_pct < 0
-  let overshoot_pct = 0
-end
-if peak < 0
-  let overshoot_pct = 999
-end
-echo "settle_us = $&settle_us"
-echo "overshoot_pct = $&overshoot_pct"
-echo "final_v = $&final"
+let stop_time = 11u
+.include startup.control
 .endc

@@ -34,6 +34,7 @@ xconverter_input2 converter_gate sense_shifted converter_tail vss sky130_fd_pr__
 xconverter_load1 converter_load converter_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.4 as=2.4 pd=16.6 ps=16.6 $ wide long load: weak inversion keeps the pair saturated at ss, -40 C
 xconverter_load2 converter_gate converter_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.4 as=2.4 pd=16.6 ps=16.6 $ wide long load
 xconverter_compensation converter_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF dominant pole
+xconverter_off converter_gate disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.46 ps=1.46 $ minimum switch: holds the follower off while en is low
 xconverter_follower mirror converter_gate sense vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=3 as=3 pd=20.6 ps=20.6 $ lvt 10/1: low gate voltage keeps converter_gate inside the load range
 xconverter_resistor sense vss vss sky130_fd_pr__res_high_po w=1 l=126 $ R1 41 kohm: 10 uA at VIN 3.3 V
 xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.6 as=9.6 pd=64.6 ps=64.6 $ 32/4: four times the area of 16/2 at the same 0.25 V of overdrive halves the target copy's mismatch

@@ -208,6 +208,13 @@ Input-rail current in power-down
    PWM latch still set on every clock pulse, so the PWM level shifter switched at 20 MHz. The latch
    now sets only while drv_en is high.
 
+Control-domain current in power-down
+   With every enable low, the macro drew 151 uA from VDD at fast_hot. With no tail current in the
+   ramp's V-to-I amplifier, its output floated up and turned on the follower, whose current the
+   mirrors multiplied into the steering tail. A minimum NMOS now holds that gate low while en is
+   low; 46 uA remain, the clock pulse generator switching at 20 MHz (powerdown, fast_hot,
+   schematic).
+
 Sequencer counted two clock edges per cycle
    In the start-up bench BIAS lasted 12 cycles instead of 24. The adc_bridge read the clock's
    1 ns edge as unknown between its two thresholds, and Verilog takes 0 to x and x to 1 as two
@@ -218,10 +225,66 @@ Full-loop benches not settled
    0 V and kicked SS and FB by 0.5 V through the input pair, and the ramp servo started at 0 V, so
    the output needed more than 10 us to settle. The benches now start from an operating point with
    the slow nodes held (VOUT, the inductor current, SS, the network, VC, the servo and the ramp at
-   a consistent phase), run 1.5 us, and start again from the VC and servo voltages found.
+   a consistent phase).
+
+Stored-energy check failing away from typical (open)
+   With the held levels fitted at typical, the heavy bench at slow_hot and fast_hot moved the
+   stored energy by 0.42 to 1.1% over its window, against 0.1%, and printed no efficiency; the
+   light bench, at a third of the load power, moved it by 1.4 to 2%. Each level that starts off
+   kicks the type-III loop into its slow tail, of about 1 us, and the loop wanders by about 1 mV on
+   top. Three attempts, all on the schematic:
+
+   1. A first pass of 1.2 us found the servo trim, VC, the error amplifier's internal nodes and the
+      ramp's nodes at the clock phase of time zero, and the bench started again from them. The
+      trim kick at slow_hot (0.31 V against 0.63 V) went, but the first pass ends inside the slow
+      tail, so the levels it finds carry the tail on: 0.13 to 0.5% remained at the hot corners and
+      0.18% at typical. It was dropped.
+   2. The ramp base, which the operating point left 0.2 V low because it sends the ramp current
+      into the hold on the ramp instead of through the base resistor, is now held, as are the
+      servo's integrating capacitor and the ramp's target; every held level is fitted to the four
+      corners; and the window may start and end on any period boundary in a 30-period span. At
+      typical the stored energy then changes by 0.003% (heavy).
+   3. A 4 pF servo capacitor averaged the held peak's sampling noise over four cycles, and fast_hot
+      at 3.3 V fell to 0.004%; but the servo then no longer settled from a 1.2 V trim at slow_hot
+      in the ramp bench, so it is back at 1 pF.
+
+   A run at typical with reltol = 1e-4 moved the stored energy by 0.008% instead of 0.08%, so most
+   of the wander is the simulator's step noise; that tolerance costs three times the CPU budget.
+   The heavy bench now passes the check at typical, slow_hot and fast_hot at 3.3 V (0.003, 0.065
+   and 0.0004%), and still fails it at fast_hot at 3.6 V (0.21%), where no efficiency row applies.
+   The light bench fails it at every corner: its output settles about 0.9% above four times SS,
+   11 mV from where it starts, and at a third of the load power the 1 us tail moves the stored
+   energy by 6.7 to 9% in its 2.5 us settle at typical. Its rows stay in signoff/pending, with the
+   efficiency over the chosen window, which the benches print as window_efficiency.
+
+Width change at the end of soft-start
+   With the selected width applied only after SOFTSTART, a start-up with 25% width at 50 mA took
+   10.7 us at slow_hot to reach 2% of 1.8 V, because the change from four segments to one came
+   just before the output settled. The width is now applied halfway through SOFTSTART, when the
+   inrush has fallen below a tenth of its start.
+
+Start-up into a pre-biased output too slow at slow_hot (open)
+   From a 1.1 V pre-biased output the start-up at slow_hot took 10.38 us against 10 us
+   (startup_prebias, schematic), about 1.3 us longer than from 0 V. The soft-start rises from zero
+   while the output stands at 1.1 V, so FB is above SS for the first microsecond and the error
+   amplifier's integrator winds down; once SS passes FB it has to wind back up before the duty
+   cycle follows SS. A soft-start that starts from the level of FB, or a clamp on the integrator
+   while SS is below FB, is the fix to try; no attempt has been made yet.
 
 Benches
 -------
+
+Loop bench voided by its own report line
+   ``$&gains[$&k]`` is not a valid substitution in ngspice's control language, so every loop run
+   ended in an error and gave no phase margin. The report line now prints scalars. Known-answer
+   tests in ``tests/`` run each measurement file on synthetic signals; they also showed that a
+   phase crossing -180 degrees between the two tones around crossover was interpolated the long
+   way round, which the interpolation now unwraps.
+
+Start-up bench voided without overshoot
+   A start-up that never rises above the 2% band has no last exit from its top, and signoff
+   voids a run whose measure fails. That measure is now listed in the bench's ``may_fail``, and
+   the start-up time takes the later of the two exits that exist.
 
 Failed measures in ngspice
    A failed ``meas`` can keep an earlier value or return 0, and ``>`` in a ``let`` or ``echo``

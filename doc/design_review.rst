@@ -53,7 +53,8 @@ covers it. Rows named in the last column are in ``signoff/pelbuck.toml`` or in t
      - Serious
      - Low side held off until the first high-side pulse after drv_en; VC held below the ramp
        base until ss_release.
-     - ``startup_prebias_time``, ``startup_prebias_overshoot``, ``startup_time``
+     - ``startup_prebias_time`` (10.38 us at slow_hot, not met, in ``signoff/pending``),
+       ``startup_prebias_overshoot``, ``startup_time``
    * - Soft-start too slow at the slow corners (9 to 10 us with tau = 1.2 us).
      - Minor
      - tau = 1.0 us at typical, 1.2 us bias wait, 7 us SOFTSTART count.
@@ -79,6 +80,15 @@ covers it. Rows named in the last column are in ``signoff/pelbuck.toml`` or in t
    * - Start-up with 25% width selected: one segment cannot carry the soft-start inrush at
        slow_hot, so the integrator winds up and the output overshoots.
      - Serious
-     - The sequencer enables all four segments from DRIVE to the end of SOFTSTART and applies
-       the selected width only in PGOOD_WAIT.
-     - ``startup_quarter_time``, ``startup_quarter_overshoot``
+     - The sequencer enables all four segments from DRIVE until halfway through SOFTSTART, when
+       the inrush has fallen below a tenth of its start, and then applies the selected width, so
+       that the change settles before PGOOD.
+     - ``startup_quarter_time``, ``startup_quarter_overshoot`` (50 mA, the load that 25% width
+       is meant for)
+   * - drv_en left in the 1.8 V domain while the break-before-make logic runs from VIN, and
+       segments enabled during BIAS, before the comparator is biased, so that a clock pulse can
+       set the latch with nothing to reset it.
+     - Serious
+     - drv_en reaches the dead-time block through its own level shifter with force_off; the
+       sequencer holds every seg_en low in OFF and BIAS, so no segment is on while drv_en is low.
+     - ``segments_follow_drive`` (reset and enable-order test, 25% width), ``supply_sequencing``

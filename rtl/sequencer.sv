@@ -41,6 +41,7 @@ module sequencer #(
   // state and cycle count
   state_t state;
   logic [7:0] count;
+  logic [3:0] segments;
 
   function automatic logic [7:0] length_of(state_t s);
     case (s)
@@ -77,26 +78,27 @@ module sequencer #(
   end
 
   // segment enables
-  // Every segment carries the soft-start inrush; the selected width is applied only once the
-  // output has settled, a cycle boundary after soft-start ends.
-  logic [3:0] segments;
+  // Every segment carries the soft-start inrush. The selected width is applied halfway through
+  // soft-start, once the inrush has fallen below a tenth of its start, so that the width change
+  // settles with the output before PGOOD.
+  logic inrush;
+  assign inrush = (state == DRIVE) || (state == SOFTSTART && count < 8'(SOFTSTART_CYCLES / 2));
+
+  logic [3:0] selected;
+  always_comb begin
+    case (width_select)
+      2'b00:   selected = 4'b0001;
+      2'b01:   selected = 4'b0011;
+      2'b10:   selected = 4'b0111;
+      default: selected = 4'b1111;
+    endcase
+  end
+
   always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      segments <= 4'b0000;
-    end else begin
-      case (state)
-        OFF, BIAS:        segments <= 4'b0000;
-        DRIVE, SOFTSTART: segments <= 4'b1111;
-        default: begin
-          case (width_select)
-            2'b00:   segments <= 4'b0001;
-            2'b01:   segments <= 4'b0011;
-            2'b10:   segments <= 4'b0111;
-            default: segments <= 4'b1111;
-          endcase
-        end
-      endcase
-    end
+    if (!reset_n) segments <= 4'b0000;
+    else if (state == OFF || state == BIAS) segments <= 4'b0000;
+    else if (inrush) segments <= 4'b1111;
+    else segments <= selected;
   end
 
   // registered outputs, free of decode glitches

@@ -24,6 +24,33 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
                                                               4 x driver -> powerstage -> SW
 ```
 
+## Results
+
+Figures come from `signoff sim` runs of the named bench on the schematic (no layout is drawn
+yet), without mismatch unless a sample count is given. The whole table at every corner is in
+`build/signoff/pelbuck/spec/table.md` after `make check`. Rows that are not met are listed with
+their figures in `signoff/pending`.
+
+| Row | Requirement | Result | Run |
+|---|---|---|---|
+| regulation_typical | at most 2% | 0.21% | heavy, typical, 3.3 V |
+| regulation | at most 2% | 0.34% (worst of slow_hot and fast_hot) | heavy, fast_hot, 3.6 V |
+| efficiency_full | at least 78% at 3.3 V | 88.5% at typical; 87.7% at slow_hot and fast_hot | heavy, typical, slow_hot, fast_hot, 3.3 V |
+| efficiency_light | at least 66% | not met: the bench's stored-energy check fails (see pending) | light, typical, 3.3 V |
+| width_advantage | at least 3 points | not met: the same check | light, typical, 3.3 V |
+| line_step | at most 40 mV | 12.2 mV at slow_hot, 9.2 mV at fast_hot | linestep, 3.3 to 3.6 V, 96 ns at the pin |
+| startup_time | at most 10 us | 9.07 us at slow_hot, 7.57 us at typical | startup, sequencer in d_cosim |
+| startup_overshoot | at most 3% | 0% | startup, typical and slow_hot |
+| powerdown_current | at most 5 uA | 0.95 uA | powerdown, fast_hot, 3.6 V |
+| control_current | at most 3 mA | 0.71 mA | heavy, typical, 3.3 V |
+| dead_time | at least 0 ns | 1.15 ns | deadtime, fast_hot (1.15 to 1.67 ns over the corners) |
+| dead_time_mismatch | at least 0 ns | 1.15 ns | deadtime, fast_hot, 10 samples |
+| erramp_stability | at least 45 deg | 72 deg at fast_hot, 106 deg at slow_cold | erramp |
+| loop_stability | at least 45 deg | 65 deg at 0.89 MHz | loop, slow_hot, injection in the switching loop |
+| bias_startup | at most 2 us | 0.06 us at typical, 0.18 us at slow_cold | bias |
+| sequencer_reset | 0 unknown outputs | 0 | seqreset, Icarus |
+| model_agreement, sequencer_bench, flow rows | | not built yet | |
+
 ## First commands
 
 You need the tools listed under Requirements. From a fresh clone:
@@ -34,12 +61,10 @@ make heavy      # heavy bench at typical: regulation error, efficiency, control 
 ```
 
 `make heavy` prints the heavy bench's figures at the typical corner, schematic, without mismatch.
-`.ci/run` calls `make check`, the project's test command, which runs `signoff run` on every
-configuration in `signoff/` and then prints `signoff/pending`, the list of what is not met yet.
-
-## Results
-
-RESULTS_TABLE
+`.ci/run` calls `make check`, the project's test command. It first runs the measurement tests
+(`make measures`: each bench's measurement file on synthetic signals with known answers, in
+`tests/`), then `signoff run` on every configuration in `signoff/`, and then prints
+`signoff/pending`, the list of what is not met yet.
 
 ## Ports
 
@@ -77,7 +102,25 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 
 ## CPU time
 
-CPU_TABLE
+Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs them side
+by side. The CPU time per run below was measured in this project's `signoff sim` runs on this
+machine (8 cores, four to seven runs at a time), schematic.
+
+| Bench | Simulated | Runs in `make check` | CPU per run |
+|---|---|---|---|
+| heavy | 4.5 us | 16 (4 corners, 3 more at 3.3 V, 8 mismatch samples, and typical at 3.3 V again) | 290 to 300 s |
+| light | 2 x 4 us | 4 | 560 s |
+| linestep | 3.5 us | 4 | 200 s |
+| loop | 5.5 us | 4 | 375 s |
+| startup, startup_prebias, startup_quarter | 11 us, sequencer in d_cosim | 4 + 1 + 1 | 510 to 520 s |
+| powerdown | 3 us | 1 | 70 s |
+| sequencing | 2 x 40 us, clock held | 4 samples | 60 s |
+| pwmcycle | 4 us, modulator alone | 4 | 72 s |
+| deadtime | 132 ns | 44 | 17 s |
+| ramp | five short runs of the block | 4 | 12 s |
+| bias | 130 us of the block | 4 | 4 s |
+| erramp, pwmcomp, levelshift | AC and short transients of one block | 4 each | 2 to 7 s |
+| seqreset | Icarus | 1 | under 1 s |
 
 ## Files
 
@@ -88,3 +131,4 @@ CPU_TABLE
 | `benches/` | plain ngspice decks, one per bench, and the files they include |
 | `signoff/` | `pelbuck.toml` (the project's configuration), the locked limits, and `pending` |
 | `doc/` | design notes and the design review |
+| `tests/` | known-answer cases for the measurement files (`tests/cases/`) and their runner |
