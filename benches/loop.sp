@@ -19,8 +19,8 @@ pelbuck loop gain by injection, 1.8 V at 150 mA, full width
 set num_threads=1
 save v(vout) v(sense)
 
-* settled run, demodulated over 4 us
-tran 0.5n 5.5u 1.5u
+* settled for 2.5 us, then demodulated over 4 us
+tran 0.5n 6.5u 2.5u
 linearize v(vout) v(sense)
 
 .include loop.control

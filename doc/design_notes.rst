@@ -281,6 +281,14 @@ Loop bench voided by its own report line
    phase crossing -180 degrees between the two tones around crossover was interpolated the long
    way round, which the interpolation now unwraps.
 
+Loop gain corrupted by the settling tail at slow_cold
+   The first whole sign-off read 40.6 deg of phase margin at slow_cold, from tones whose phases
+   went +76, -140, -138 and -90 deg, which no settled loop gives: what was left of the start's
+   slow tail drifted through the 4 us window and leaked into every tone. The loop bench now
+   settles for 2.5 us instead of 1.5 us, and removes from each side its drift, fitted to a line
+   made orthogonal to the four tones so that the tones themselves give no slope (a known-answer
+   case with a 3 mV drift covers it).
+
 Start-up bench voided without overshoot
    A start-up that never rises above the 2% band has no last exit from its top, and signoff
    voids a run whose measure fails. That measure is now listed in the bench's ``may_fail``, and

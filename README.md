@@ -111,7 +111,7 @@ machine (8 cores, four to seven runs at a time), schematic.
 | heavy | 4.5 us | 16 (4 corners, 3 more at 3.3 V, 8 mismatch samples, and typical at 3.3 V again) | 290 to 300 s |
 | light | 2 x 4 us | 4 | 560 s |
 | linestep | 3.5 us | 4 | 200 s |
-| loop | 5.5 us | 4 | 375 s |
+| loop | 6.5 us | 4 | 335 s |
 | startup, startup_prebias, startup_quarter | 11 us, sequencer in d_cosim | 4 + 1 + 1 | 510 to 520 s |
 | powerdown | 3 us | 1 | 70 s |
 | sequencing | 2 x 40 us, clock held | 4 samples | 60 s |
