@@ -265,7 +265,7 @@ Width change at the end of soft-start
 
 Start-up into a pre-biased output too slow at slow_hot (open)
    From a 1.1 V pre-biased output the start-up at slow_hot took 10.38 us against 10 us
-   (startup_prebias, schematic), about 1.3 us longer than from 0 V. The soft-start rises from zero
+   (startup from 1.1 V, slow_hot, schematic), about 1.3 us longer than from 0 V. The soft-start rises from zero
    while the output stands at 1.1 V, so FB is above SS for the first microsecond and the error
    amplifier's integrator winds down; once SS passes FB it has to wind back up before the duty
    cycle follows SS. A soft-start that starts from the level of FB, or a clamp on the integrator

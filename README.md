@@ -26,30 +26,56 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
 
 ## Results
 
-Figures come from `signoff sim` runs of the named bench on the schematic (no layout is drawn
-yet), without mismatch unless a sample count is given. The whole table at every corner is in
-`build/signoff/pelbuck/spec/table.md` after `make check`. Rows that are not met are listed with
-their figures in `signoff/pending`.
+Figures come from the whole sign-off, `make check` (`signoff run`), on the schematic: no layout is
+drawn yet. Each row holds at the four corners of the locked table (typical, slow_cold, slow_hot,
+fast_hot) unless the row names fewer; the worst figure and where it occurs are given, and
+regulation_mismatch holds over 8 mismatch samples at typical. The whole table is left in
+`build/signoff/pelbuck/spec/table.md`. Rows not met are listed with their figures and reasons in
+`signoff/pending`.
 
-| Row | Requirement | Result | Run |
+| Row | Requirement | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| regulation_typical | at most 2% | 0.21% | typical | heavy |
+| regulation | at most 2% | 0.34% | fast_hot, 3.6 V | heavy |
+| regulation_mismatch | at most 2% | 0.72% | typical, sample 5 of 8 | heavy |
+| efficiency_full | at least 78% at 3.3 V | 87.7% at slow_hot and fast_hot, 88.5% at typical; not met at slow_cold, where the stored-energy check fails (the window gives 89.7%) | 3.3 V | heavy |
+| efficiency_light | at least 66% | not met: the stored-energy check fails at every corner (the windows give 82 to 91%) | 3.3 V | light |
+| width_advantage | at least 3 points | not met: the same check | 3.3 V | light |
+| line_step | at most 40 mV | 21.4 mV | slow_cold, 3.3 to 3.6 V | linestep |
+| startup_time | at most 10 us | 9.07 us | slow_hot | startup, sequencer in d_cosim |
+| startup_overshoot | at most 3% | 0% | every corner | startup |
+| powerdown_current | at most 5 uA | 0.95 uA | fast_hot, 3.6 V | powerdown |
+| control_current | at most 3 mA | 0.71 mA | typical, 3.3 V | heavy |
+| dead_time | at least 0 ns | 1.15 ns | fast_hot | deadtime |
+| dead_time_mismatch | at least 0 ns | 1.15 ns | fast_hot, 10 samples at each corner | deadtime |
+| erramp_stability | at least 45 deg | 72 deg | fast_hot | erramp |
+| loop_stability | at least 45 deg | LOOP_WORST | LOOP_WHERE | loop, injection in the switching loop |
+| bias_startup | at most 2 us | 0.18 us | slow_cold | bias |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus | seqreset |
+| model_agreement, sequencer_bench, flow rows | | not built yet | | |
+
+The project's own rows, from the design review:
+
+| Row | Requirement | Worst figure | Where |
 |---|---|---|---|
-| regulation_typical | at most 2% | 0.21% | heavy, typical, 3.3 V |
-| regulation | at most 2% | 0.34% (worst of slow_hot and fast_hot) | heavy, fast_hot, 3.6 V |
-| efficiency_full | at least 78% at 3.3 V | 88.5% at typical; 87.7% at slow_hot and fast_hot | heavy, typical, slow_hot, fast_hot, 3.3 V |
-| efficiency_light | at least 66% | not met: the bench's stored-energy check fails (see pending) | light, typical, 3.3 V |
-| width_advantage | at least 3 points | not met: the same check | light, typical, 3.3 V |
-| line_step | at most 40 mV | 12.2 mV at slow_hot, 9.2 mV at fast_hot | linestep, 3.3 to 3.6 V, 96 ns at the pin |
-| startup_time | at most 10 us | 9.07 us at slow_hot, 7.57 us at typical | startup, sequencer in d_cosim |
-| startup_overshoot | at most 3% | 0% | startup, typical and slow_hot |
-| powerdown_current | at most 5 uA | 0.95 uA | powerdown, fast_hot, 3.6 V |
-| control_current | at most 3 mA | 0.71 mA | heavy, typical, 3.3 V |
-| dead_time | at least 0 ns | 1.15 ns | deadtime, fast_hot (1.15 to 1.67 ns over the corners) |
-| dead_time_mismatch | at least 0 ns | 1.15 ns | deadtime, fast_hot, 10 samples |
-| erramp_stability | at least 45 deg | 72 deg at fast_hot, 106 deg at slow_cold | erramp |
-| loop_stability | at least 45 deg | 65 deg at 0.89 MHz | loop, slow_hot, injection in the switching loop |
-| bias_startup | at most 2 us | 0.06 us at typical, 0.18 us at slow_cold | bias |
-| sequencer_reset | 0 unknown outputs | 0 | seqreset, Icarus |
-| model_agreement, sequencer_bench, flow rows | | not built yet | |
+| erramp_common_mode | at least 60 dB | 88.8 dB | slow_cold |
+| ramp_gain | at most 10% | 1.9% | slow_cold |
+| pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles |
+| supply_sequencing | at most 0.5 V of gate drive | 0.29 V | typical, 4 samples |
+| startup_prebias_time | at most 10 us | 10.38 us, not met | slow_hot |
+| startup_prebias_overshoot | at most 3% | 0% | slow_hot |
+| startup_quarter_time | at most 10 us | 9.29 us | slow_hot, 50 mA |
+| startup_quarter_overshoot | at most 3% | 0% | slow_hot, 50 mA |
+| line_step_edge | at most 100 ns | 96.1 ns | slow_hot |
+| erramp_gbw | at least 40 MHz | 64.1 MHz | slow_hot |
+| pwmcomp_delay | at most 3 ns | 1.95 ns | fast_hot |
+| pwmcomp_recovery | at most 4 ns | 2.41 ns | slow_hot |
+| levelshift_delay_rise, levelshift_delay_fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot |
+| segments_follow_drive | 0 cycles | 0 | Icarus |
+
+The stretch rows are missed where the table above is near them: efficiency_full_stretch (85%) only
+where efficiency_full is not measured, line_step_stretch (15 mV) at slow_cold with 21.4 mV, and
+width_advantage_slow_hot with the light bench.
 
 ## First commands
 
@@ -112,7 +138,7 @@ machine (8 cores, four to seven runs at a time), schematic.
 | light | 2 x 4 us | 4 | 560 s |
 | linestep | 3.5 us | 4 | 200 s |
 | loop | 6.5 us | 4 | 335 s |
-| startup, startup_prebias, startup_quarter | 11 us, sequencer in d_cosim | 4 + 1 + 1 | 510 to 520 s |
+| startup | 11 us, sequencer in d_cosim | 6 (4 corners, and the review's pre-biased and 25% starts at slow_hot) | 510 to 520 s |
 | powerdown | 3 us | 1 | 70 s |
 | sequencing | 2 x 40 us, clock held | 4 samples | 60 s |
 | pwmcycle | 4 us, modulator alone | 4 | 72 s |
