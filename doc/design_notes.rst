@@ -264,12 +264,12 @@ Width change at the end of soft-start
    inrush has fallen below a tenth of its start.
 
 Start-up into a pre-biased output too slow at slow_hot (open)
-   From a 1.1 V pre-biased output the start-up at slow_hot took 10.38 us against 10 us
-   (startup from 1.1 V, slow_hot, schematic), about 1.3 us longer than from 0 V. The soft-start rises from zero
-   while the output stands at 1.1 V, so FB is above SS for the first microsecond and the error
-   amplifier's integrator winds down; once SS passes FB it has to wind back up before the duty
-   cycle follows SS. A soft-start that starts from the level of FB, or a clamp on the integrator
-   while SS is below FB, is the fix to try; no attempt has been made yet.
+   From a 1.1 V pre-biased output the start-up at slow_hot took 10.38 us against 10 us (startup
+   bench with vout_start = 1.1, schematic), about 1.3 us longer than from 0 V. The soft-start rises
+   from zero while the output stands at 1.1 V, so FB is above SS for the first microsecond and the
+   error amplifier's integrator winds down; once SS passes FB it has to wind back up before the
+   duty cycle follows SS. A soft-start that starts from the level of FB, or a clamp on the
+   integrator while SS is below FB, is the fix to try; no attempt has been made yet.
 
 Benches
 -------
@@ -287,7 +287,8 @@ Loop gain corrupted by the settling tail at slow_cold
    slow tail drifted through the 4 us window and leaked into every tone. The loop bench now
    settles for 2.5 us instead of 1.5 us, and removes from each side its drift, fitted to a line
    made orthogonal to the four tones so that the tones themselves give no slope (a known-answer
-   case with a 3 mV drift covers it).
+   case with a 3 mV drift covers it). The next whole sign-off gave 68.5 deg at slow_cold and 54.7
+   to 72 deg over the corners, with phases falling smoothly with frequency.
 
 Start-up bench voided without overshoot
    A start-up that never rises above the 2% band has no last exit from its top, and signoff

@@ -26,12 +26,12 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
 
 ## Results
 
-Figures come from the whole sign-off, `make check` (`signoff run`), on the schematic: no layout is
-drawn yet. Each row holds at the four corners of the locked table (typical, slow_cold, slow_hot,
-fast_hot) unless the row names fewer; the worst figure and where it occurs are given, and
-regulation_mismatch holds over 8 mismatch samples at typical. The whole table is left in
-`build/signoff/pelbuck/spec/table.md`. Rows not met are listed with their figures and reasons in
-`signoff/pending`.
+Figures come from the whole sign-off, `make check` (`signoff run`) in `.ci/run` on a clean clone,
+on the schematic: no layout is drawn yet. Each row is run at the four corners of the locked table
+(typical, slow_cold, slow_hot, fast_hot) unless it names fewer, and the worst figure is given with
+where it occurs; regulation_mismatch runs 8 mismatch samples at typical. The whole table is left
+in `build/signoff/pelbuck/spec/table.md`. Rows not met are listed with their figures and reasons
+in `signoff/pending`.
 
 | Row | Requirement | Worst figure | Where | Bench |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ regulation_mismatch holds over 8 mismatch samples at typical. The whole table is
 | dead_time | at least 0 ns | 1.15 ns | fast_hot | deadtime |
 | dead_time_mismatch | at least 0 ns | 1.15 ns | fast_hot, 10 samples at each corner | deadtime |
 | erramp_stability | at least 45 deg | 72 deg | fast_hot | erramp |
-| loop_stability | at least 45 deg | LOOP_WORST | LOOP_WHERE | loop, injection in the switching loop |
+| loop_stability | at least 45 deg | 54.7 deg, crossover 0.67 MHz | typical (60 to 72 deg at the other corners) | loop, injection in the switching loop |
 | bias_startup | at most 2 us | 0.18 us | slow_cold | bias |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | seqreset |
 | model_agreement, sequencer_bench, flow rows | | not built yet | | |
@@ -128,24 +128,25 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 
 ## CPU time
 
-Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs them side
-by side. The CPU time per run below was measured in this project's `signoff sim` runs on this
-machine (8 cores, four to seven runs at a time), schematic.
+Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs eight side by
+side. The times below are each run's span in the whole sign-off of this revision on a clean clone
+with an empty HOME (`.ci/run`, 8 cores, schematic), which took 27 minutes in all; since a run is
+one thread, its span is its CPU time under that load.
 
 | Bench | Simulated | Runs in `make check` | CPU per run |
 |---|---|---|---|
-| heavy | 4.5 us | 16 (4 corners, 3 more at 3.3 V, 8 mismatch samples, and typical at 3.3 V again) | 290 to 300 s |
-| light | 2 x 4 us | 4 | 560 s |
-| linestep | 3.5 us | 4 | 200 s |
-| loop | 6.5 us | 4 | 335 s |
-| startup | 11 us, sequencer in d_cosim | 6 (4 corners, and the review's pre-biased and 25% starts at slow_hot) | 510 to 520 s |
-| powerdown | 3 us | 1 | 70 s |
-| sequencing | 2 x 40 us, clock held | 4 samples | 60 s |
-| pwmcycle | 4 us, modulator alone | 4 | 72 s |
-| deadtime | 132 ns | 44 | 17 s |
-| ramp | five short runs of the block | 4 | 12 s |
-| bias | 130 us of the block | 4 | 4 s |
-| erramp, pwmcomp, levelshift | AC and short transients of one block | 4 each | 2 to 7 s |
+| heavy | 4.5 us | 16 (4 corners, 3 more at 3.3 V, 8 mismatch samples, and typical at 3.3 V again) | 203 to 243 s |
+| light | 2 x 4 us | 4 | 386 to 416 s |
+| linestep | 3.5 us | 4 | 173 to 187 s |
+| loop | 6.5 us | 4 | 350 to 381 s |
+| startup | 11 us, sequencer in d_cosim | 6 (4 corners, and the review's pre-biased and 25% starts at slow_hot) | 378 to 600 s |
+| powerdown | 3 us | 1 | 62 s |
+| sequencing | 2 x 40 us, clock held | 4 samples | 46 to 53 s |
+| pwmcycle | 4 us, modulator alone | 1 | 64 s |
+| deadtime | 132 ns | 44 | 11 to 19 s |
+| ramp | five short runs of the block | 4 | 11 to 14 s |
+| pwmcomp, levelshift | short transients of one block | 4 each | 6 to 12 s |
+| erramp, bias | AC, and 130 us of the bias block | 4 each | 1 to 2 s |
 | seqreset | Icarus | 1 | under 1 s |
 
 ## Files
