@@ -288,7 +288,9 @@ Loop gain corrupted by the settling tail at slow_cold
    settles for 2.5 us instead of 1.5 us, and removes from each side its drift, fitted to a line
    made orthogonal to the four tones so that the tones themselves give no slope (a known-answer
    case with a 3 mV drift covers it). The next whole sign-off gave 68.5 deg at slow_cold and 54.7
-   to 72 deg over the corners, with phases falling smoothly with frequency.
+   to 72 deg over the corners. The tones' phases now lie between -101 and -128 deg, but they still
+   scatter by about 10 deg from one tone to the next, and the gain falls faster between 0.5 and
+   0.75 MHz than a type-III loop should, so the margin is known to about that much.
 
 Start-up bench voided without overshoot
    A start-up that never rises above the 2% band has no last exit from its top, and signoff
