@@ -60,11 +60,10 @@ rload load 0 {load_ohms}
 * integrating capacitor is held with the trim node, and the levels are fitted to the settled loop
 * at the four corners; the servo trim and the amplifier's nodes follow the process, which the
 * corner's VDD marks. A level that is off still kicks the type-III loop into its slow tail, of
-* about 1 us, so the benches settle for 3 us before they measure.
+* about 1 us, so the benches settle for 1.5 to 3 us before they measure.
 .param settled_ss={vref_value*200/401}
 .param settled_vc={vdd/12+(vdd < 1.8 ? 0.84+0.117*(1.8-vdd) : 0.84-0.089*(vdd-1.8))*(settled_ss+0.04)}
 .param settled_trim={vdd < 1.8 ? 0.63-1.78*(1.8-vdd) : 0.63+1.29*(vdd-1.8)}
-.param settled_integral={settled_trim}
 .param settled_first={vdd < 1.8 ? 1.12-0.92*(1.8-vdd) : 1.12+1.59*(vdd-1.8)}
 .param settled_tail={vdd < 1.8 ? settled_ss+0.65-0.33*(1.8-vdd) : settled_ss+0.65-0.67*(vdd-1.8)}
 .param settled_base={vin*(0.047-0.038*(vdd-1.8))}
@@ -78,7 +77,7 @@ rload load 0 {load_ohms}
 + v(vdd_pin)={vdd} v(xdut.ss)={settled_ss} v(xdut.fb)={settled_ss} v(xdut.xcompnet.mid2)={settled_ss}
 + v(xdut.xcompnet.mid3)={settled_ss} v(xdut.vc)={settled_vc} v(xdut.xerramp.first)={settled_first}
 + v(xdut.xerramp.tail)={settled_tail} v(xdut.xramp.trim)={settled_trim}
-+ v(xdut.xramp.trim_integral)={settled_integral}
++ v(xdut.xramp.trim_integral)={settled_trim}
 + v(sw)={enabled*(4*settled_ss+0.08*start_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_held}
 + v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base)={settled_base}

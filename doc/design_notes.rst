@@ -292,10 +292,18 @@ Loop gain corrupted by the settling tail at slow_cold
    scatter by about 10 deg from one tone to the next, and the gain falls faster between 0.5 and
    0.75 MHz than a type-III loop should, so the margin is known to about that much.
 
-Start-up bench voided without overshoot
-   A start-up that never rises above the 2% band has no last exit from its top, and signoff
-   voids a run whose measure fails. That measure is now listed in the bench's ``may_fail``, and
-   the start-up time takes the later of the two exits that exist.
+Start-up and ramp runs voided by expected misses
+   A start-up that never rises above the 2% band has no last exit from its top, and the ramp
+   bench's first cycle after a preset has no 20% and 80% crossings; signoff voids a run whose
+   measure fails. Those measures are now listed in the benches' ``may_fail``, the start-up time
+   takes the later of the two exits that exist, and the ramp's per-cycle search skips such cycles.
+
+Whole sign-off over 30 minutes
+   The first whole sign-off on a clean clone took 33 minutes. signoff starts runs in the order of
+   the rows, so the review's two start-ups at slow_hot, separate benches behind every locked row,
+   ran alone for their last 9 minutes. They are now runs of the startup bench with other
+   parameters, and the next sign-off took 27 minutes; signoff still starts them near the end, so
+   the margin is small.
 
 Failed measures in ngspice
    A failed ``meas`` can keep an earlier value or return 0, and ``>`` in a ``let`` or ``echo``
