@@ -302,8 +302,8 @@ Whole sign-off over 30 minutes
    The first whole sign-off on a clean clone took 33 minutes. signoff starts runs in the order of
    the rows, so the review's two start-ups at slow_hot, separate benches behind every locked row,
    ran alone for their last 9 minutes. They are now runs of the startup bench with other
-   parameters, and the next sign-off took 27 minutes; signoff still starts them near the end, so
-   the margin is small.
+   parameters, and the next two sign-offs took 27 and 28 minutes; signoff still starts them near
+   the end, so the margin is small.
 
 Failed measures in ngspice
    A failed ``meas`` can keep an earlier value or return 0, and ``>`` in a ``let`` or ``echo``

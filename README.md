@@ -130,7 +130,7 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 
 Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs eight side by
 side. The times below are each run's span in the whole sign-off of this revision on a clean clone
-with an empty HOME (`.ci/run`, 8 cores, schematic), which took 27 minutes in all; since a run is
+with an empty HOME (`.ci/run`, 8 cores, schematic), which took 28 minutes in all; since a run is
 one thread, its span is its CPU time under that load.
 
 | Bench | Simulated | Runs in `make check` | CPU per run |
