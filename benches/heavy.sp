@@ -17,18 +17,19 @@ pelbuck heavy load, 1.8 V at 150 mA, full width
 set num_threads=1
 save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmeasload)
 + i(l.xfilter.linductor)
-tran 0.5n 4.5u
-let window_start = 3u
+
+* settled start, 1 us to let the fast states settle, 20 periods of window
+tran 0.5n 2u
+let stop_time = 2u
+let window_periods = 20
 .include efficiency.control
 let vout_error_pct = 100*abs(vout_average-1.8)/1.8
 let control_current_ma = 1000*control_current
 echo "vout_error_pct = $&vout_error_pct"
 echo "efficiency_pct = $&efficiency"
+echo "stored_change_pct = $&stored_change_pct"
+echo "drift_mv = $&drift_mv"
 echo "control_current_ma = $&control_current_ma"
 echo "vout_average_v = $&vout_average"
-echo "window_efficiency_pct = $&window_efficiency"
-echo "stored_energy_pct = $&stored_pct"
-echo "window_offset = $&window_offset"
-echo "window_periods = $&window_periods"
 .endc
 .end

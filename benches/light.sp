@@ -19,19 +19,21 @@ save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmea
 + i(l.xfilter.linductor)
 
 * quarter width
-tran 0.5n 4u
-let window_start = 2.5u
+tran 0.5n 2u
+let stop_time = 2u
+let window_periods = 20
 .include efficiency.control
 set quarter_efficiency = $&efficiency
 set quarter_vout = $&vout_average
-set quarter_stored = $&stored_pct
-set quarter_window = $&window_efficiency
+set quarter_stored = $&stored_change_pct
+set quarter_drift = $&drift_mv
 
 * full width
 alterparam wsel=3
 reset
-tran 0.5n 4u
-let window_start = 2.5u
+tran 0.5n 2u
+let stop_time = 2u
+let window_periods = 20
 .include efficiency.control
 let quarter = $quarter_efficiency
 let advantage = quarter - efficiency
@@ -46,9 +48,9 @@ echo "efficiency_full_pct = $&efficiency"
 echo "advantage_pts = $&advantage"
 echo "vout_quarter_v = $quarter_vout"
 echo "vout_full_v = $&vout_average"
-echo "window_efficiency_quarter_pct = $quarter_window"
-echo "window_efficiency_full_pct = $&window_efficiency"
-echo "stored_energy_quarter_pct = $quarter_stored"
-echo "stored_energy_full_pct = $&stored_pct"
+echo "stored_change_quarter_pct = $quarter_stored"
+echo "stored_change_full_pct = $&stored_change_pct"
+echo "drift_quarter_mv = $quarter_drift"
+echo "drift_full_mv = $&drift_mv"
 .endc
 .end

@@ -3,42 +3,52 @@ control = "benches/efficiency.control"
 deck = "tests/cases/efficiency_known.sp"
 
 [[case]]
-name = "steady stored energy"
-params = {iin_peak = 0.2, curve = 0, vertex = 1e-6, drift = 0}
+name = "steady output and stored energy"
+params = {iin_peak = 0.2, vout_slope = 0, cap_slope = 0}
 expect = {efficiency_pct = 90.3614, vout_average_v = 1.8}
 
 [[case]]
 name = "half the input current"
-params = {iin_peak = 0.1, curve = 0, vertex = 1e-6, drift = 0}
+params = {iin_peak = 0.1, vout_slope = 0, cap_slope = 0}
 expect = {efficiency_pct = 179.641}
 
 [[case]]
-name = "energy least changed by the earliest window"
-params = {iin_peak = 0.2, curve = 0.5e-3, vertex = 1.25e-6, drift = 0}
-expect = {efficiency_pct = 90.3614, window_offset = 0, window_periods = 20}
+name = "output rising 2 mV, stored energy counted"
+params = {iin_peak = 0.2, vout_slope = 2.6666667e-3, cap_slope = 2.6666667e-3}
+expect = {efficiency_pct = 91.0822, stored_change_pct = 0.793778, drift_mv = 2, vout_average_v = 1.80133}
 
 [[case]]
-name = "energy least changed by the latest window"
-params = {iin_peak = 0.2, curve = 0.5e-3, vertex = 2.25e-6, drift = 0}
-expect = {efficiency_pct = 90.3614, window_offset = 10, window_periods = 20}
+name = "output falling 2 mV, stored energy returned"
+params = {iin_peak = 0.2, vout_slope = -2.6666667e-3, cap_slope = -2.6666667e-3}
+expect = {efficiency_pct = 89.6519, stored_change_pct = -0.793778, drift_mv = -2}
 
 [[case]]
-name = "same curve, twice as steep, beyond the stored-energy limit"
-params = {iin_peak = 0.2, curve = 1e-3, vertex = 2.25e-6, drift = 0}
-expect = {efficiency_pct = 0, window_efficiency_pct = 90.3614}
+name = "stored energy rising 1.1%, beyond its limit"
+params = {iin_peak = 0.2, vout_slope = 0, cap_slope = 3.7333333e-3}
+expect = {efficiency_pct = 0, stored_change_pct = 1.11244}
 
 [[case]]
-name = "drift of 20 mV beyond the stored-energy limit"
-params = {iin_peak = 0.2, curve = 0, vertex = 1e-6, drift = 20e-3}
+name = "stored energy falling 1.1%, beyond its limit"
+params = {iin_peak = 0.2, vout_slope = 0, cap_slope = -3.7333333e-3}
 expect = {efficiency_pct = 0}
 
 [[case]]
+name = "output rising 4 mV, beyond the drift limit"
+params = {iin_peak = 0.2, vout_slope = 5.3333333e-3, cap_slope = 0}
+expect = {efficiency_pct = 0, drift_mv = 4}
+
+[[case]]
+name = "output falling 4 mV, beyond the drift limit"
+params = {iin_peak = 0.2, vout_slope = -5.3333333e-3, cap_slope = 0}
+expect = {efficiency_pct = 0, drift_mv = -4}
+
+[[case]]
 name = "input current of the wrong sign"
-params = {iin_peak = -0.2, curve = 0, vertex = 1e-6, drift = 0}
+params = {iin_peak = -0.2, vout_slope = 0, cap_slope = 0}
 expect = {efficiency_pct = 0}
 
 [[case]]
 name = "load current probe missing"
 deck = "tests/cases/efficiency_missing.sp"
-params = {iin_peak = 0.2, curve = 0, vertex = 1e-6, drift = 0}
+params = {iin_peak = 0.2, vout_slope = 0, cap_slope = 0}
 error = "vmeasload"

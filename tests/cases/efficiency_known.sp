@@ -1,10 +1,10 @@
-Known efficiency for the window search
-* The runner puts .param lines for iin_peak, curve, vertex and drift above this deck.
+Known efficiency by energy balance
+* The runner puts .param lines for iin_peak, vout_slope and cap_slope above this deck.
 * VIN 3.3 V draws a 20 MHz pulse train of average iin_peak x 22.5 ns / 50 ns; VDD 1.8 V draws
-* 1 mA; the load takes 150 mA at 1.8 V. With iin_peak = 0.2 A the efficiency is
-* 0.27 / (0.297 + 0.0018) = 90.3614%. The capacitor voltage follows a parabola of curve volts per
-* square microsecond around the time vertex, plus a linear drift of drift volts per 1.5 us.
-.param window_start = 1u
+* 1 mA; the load takes 150 mA from the output. The window is the 20 periods from 1 us to 2 us.
+* From 1 us on, the output rises by vout_slope and the capacitor by cap_slope, in volts per
+* microsecond, both from 1.8 V. With no slope and iin_peak = 0.2 A the efficiency is
+* 0.27 / (0.297 + 0.0018) = 90.3614%.
 
 * input rail
 vsupply vin_board 0 3.3
@@ -17,31 +17,28 @@ vmeasvdd vdd_board vdd_pin 0
 icontrol vdd_pin 0 1m
 
 * load
-voutput vout 0 1.8
+boutput vout 0 v = 1.8 + vout_slope*max(time-1u, 0)/1u
 vmeasload vout load 0
 iload load 0 0.15
 
 * inductor current and capacitor voltage
-.subckt probefilter curve=0 vertex=1u drift=0 window_start=1u
+.subckt probefilter cap_slope=0
 iinductor 0 coil sin(0.15 0.04 20meg)
 linductor coil 0 470n
-bcap cap 0 v = 1.8 + curve*((time-vertex)/1u)^2
-+ + drift*max(time-window_start, 0)/1.5u
+bcap cap 0 v = 1.8 + cap_slope*max(time-1u, 0)/1u
 rcap cap 0 1k
 .ends probefilter
-xfilter probefilter curve={curve} vertex={vertex} drift={drift}
-+ window_start={window_start}
+xfilter probefilter cap_slope={cap_slope}
 
 .control
 set num_threads=1
-tran 0.5n 2.6u 0 0.5n
-let window_start = 1u
+tran 0.5n 2u 0 0.5n
+let stop_time = 2u
+let window_periods = 20
 .include MEASURE
 echo "efficiency_pct = $&efficiency"
-echo "window_efficiency_pct = $&window_efficiency"
-echo "window_offset = $&window_offset"
-echo "window_periods = $&window_periods"
-echo "stored_energy_pct = $&stored_pct"
+echo "stored_change_pct = $&stored_change_pct"
+echo "drift_mv = $&drift_mv"
 echo "vout_average_v = $&vout_average"
 .endc
 .end
