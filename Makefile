@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl heavy measures check clean
+.PHONY: all rtl heavy measures settled-levels check clean
 
 all: rtl
 
@@ -20,6 +20,10 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 # main job: heavy bench at typical
 heavy: rtl
 	signoff sim signoff/pelbuck.toml heavy --corner typical --samples 0
+
+# start levels of the steady-state benches, after a design change
+settled-levels: rtl
+	python3 benches/settle.py
 
 # measurement files against known answers
 measures:

@@ -47,37 +47,21 @@ vtone4 tone3 sense sin(0 {inject} 1250k)
 vmeasload vout load 0
 rload load 0 {load_ohms}
 
-* start near the operating point
-* The transient starts from an operating point in which these nodes are held. The soft-start
-* divider loads VREF through 1 kohm, so SS is VREF x 200/401, and FB and VOUT/4 start there. The
-* clock's first edge comes 5 ns in, so the ramp, its sample, its held peak and its target start
-* where they stand 5 ns before a reset, and the inductor current where it stands 15.6 ns before
-* the switch node next rises, set by holding SW a DCR drop above VOUT. VC, the network
-* capacitors, the error amplifier's tail and drive, and the ramp's servo and base are held too.
-* Without the servo held, the operating point would leave it at a rail, because the ramp is not
-* reset during it; and the operating point sends the ramp current into the hold on the ramp
-* instead of through the base resistor, so the base would start 0.2 V low. The servo's
-* integrating capacitor is held with the trim node, and the levels are fitted to the settled loop
-* at the four corners; the servo trim and the amplifier's nodes follow the process, which the
-* corner's VDD marks. A level that is off still kicks the type-III loop into its slow tail, of
-* about 1 us, so the benches settle for 1.5 to 3 us before they measure.
-.param settled_ss={vref_value*200/401}
-.param settled_vc={vdd/12+(vdd < 1.8 ? 0.84+0.117*(1.8-vdd) : 0.84-0.089*(vdd-1.8))*(settled_ss+0.04)}
-.param settled_trim={vdd < 1.8 ? 0.63-1.78*(1.8-vdd) : 0.63+1.29*(vdd-1.8)}
-.param settled_first={vdd < 1.8 ? 1.12-0.92*(1.8-vdd) : 1.12+1.59*(vdd-1.8)}
-.param settled_tail={vdd < 1.8 ? settled_ss+0.65-0.33*(1.8-vdd) : settled_ss+0.65-0.67*(vdd-1.8)}
-.param settled_base={vin*(0.047-0.038*(vdd-1.8))}
-.param settled_ramp={settled_base+vin*(0.16+0.1*(vdd-1.8))}
-.param settled_sample={settled_base+0.725*(settled_ramp-settled_base)}
-.param settled_held={settled_base+vin*(0.14+0.078*(vdd-1.8))}
-.param settled_target={settled_base+vin*(0.21+0.11*(vdd-1.8))}
-.param start_il={il0-0.5*(vin-4*settled_ss)*4*settled_ss/vin/(470n*20e6)+4*settled_ss*15.6n/470n}
-.ic v(vout)={enabled*4*settled_ss} v(xfilter.cap)={enabled*4*settled_ss} v(vin_board)={vin}
-+ v(vin_pin)={vin} v(vin_source)={vin} v(sense)={enabled*4*settled_ss} v(vdd_board)={vdd}
-+ v(vdd_pin)={vdd} v(xdut.ss)={settled_ss} v(xdut.fb)={settled_ss} v(xdut.xcompnet.mid2)={settled_ss}
-+ v(xdut.xcompnet.mid3)={settled_ss} v(xdut.vc)={settled_vc} v(xdut.xerramp.first)={settled_first}
+* start at the settled state
+* The transient starts from an operating point in which the slow nodes are held at the levels that
+* a 6 us run of the same case reached 5 ns before a clock edge (settled_levels.spice), and the
+* clock's first edge comes 5 ns in. The inductor current is set by holding SW its DCR drop above
+* the output. Without the ramp servo held, the operating point would leave it at a rail, because
+* the ramp is not reset during it, and the base would start low, because the ramp current flows
+* into the hold on the ramp instead of to the base.
+.include settled_levels.spice
+.ic v(vout)={enabled*settled_vout} v(xfilter.cap)={enabled*settled_cap} v(vin_board)={vin}
++ v(vin_pin)={vin} v(vin_source)={vin} v(sense)={enabled*settled_vout} v(vdd_board)={vdd}
++ v(vdd_pin)={vdd} v(xdut.ss)={settled_ss} v(xdut.fb)={settled_fb}
++ v(xdut.xcompnet.mid2)={settled_mid2} v(xdut.xcompnet.mid3)={settled_mid3}
++ v(xdut.vc)={settled_vc} v(xdut.xerramp.first)={settled_first}
 + v(xdut.xerramp.tail)={settled_tail} v(xdut.xramp.trim)={settled_trim}
-+ v(xdut.xramp.trim_integral)={settled_trim}
-+ v(sw)={enabled*(4*settled_ss+0.08*start_il)} v(xdut.ramp)={settled_ramp}
-+ v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_held}
++ v(xdut.xramp.trim_integral)={settled_trim_integral}
++ v(sw)={enabled*(settled_vout+0.08*settled_il)} v(xdut.ramp)={settled_ramp}
++ v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_peak}
 + v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base)={settled_base}
