@@ -1,9 +1,12 @@
 * Ramp generator bench
 
 * supplies
-* The input step goes down from 3.6 V, so the rail stays inside its range.
-.param vstep = {vin < 3.45 ? 0.3 : -0.3}
-vvin vinsource 0 pwl(0 {vin} 3.0u {vin} 3.1u {vin+vstep})
+* The input step goes down from 3.6 V, so the rail stays inside its range. The last run steps from
+* 3.0 V to 3.6 V at 1.25 us instead, for the base's shift.
+.param vin_first = {vin}
+.param vin_second = {vin < 3.45 ? vin + 0.3 : vin - 0.3}
+.param step_time = 3e-6
+vvin vinsource 0 pwl(0 {vin_first} {step_time} {vin_first} {step_time + 1e-7} {vin_second})
 rvin vinsource vin 0.05
 vvdd vdd 0 {vdd}
 vfixture fixture 0 {vdd}
@@ -25,13 +28,19 @@ ven ensource 0 pwl(0 {held*vdd} 100n {held*vdd} 101n {vdd} 3.4u {vdd} 3.401u 0)
 ren ensource en 100
 .ic v(xramp.trim)={trim_start}
 
+* servo kick
+* The last run adds 30 fC to the servo's integrating capacitor once the servo has settled, a 30 mV
+* small-signal step, and ends before en falls at 3.4 us; in the other runs the kick never comes.
+.param kick_time = 1
+ikick 0 xramp.trim_integral pulse(0 3u {kick_time} 1n 1n 10n 2)
+
 * block and comparator load
-xramp vin vdd 0 reset en ibias out ramp
+xramp vin vdd 0 reset en ibias out ramp_base ramp
 cload out 0 50f
 
 .control
 set num_threads=1
-save v(out) v(vin) v(reset) v(xramp.trim) i(vvin) i(vvdd)
+save v(out) v(vin) v(reset) v(ramp_base) v(xramp.trim) v(xramp.trim_integral) i(vvin) i(vvdd)
 set failed = 999
 
 * The modulator gain of a cycle is VIN/(slope x 50 ns), the slope taken between 20% and 80% of
@@ -137,6 +146,34 @@ foreach name $parts
     set reference = "$&final"
   end
 
+  * servo from a far start
+  * The range devices act on these large steps, so the figure is the furthest excursion beyond the
+  * settled level, read once a cycle 1 ns before the reset edge, where the cycle's ripple is alike.
+  if part > 2
+    let settled = -1
+    meas tran settled avg v(xramp.trim_integral) from=0.86u to=1.06u
+    let beyond = 0
+    let k = 0
+    while k <= last
+      let moment = 9e-9 + k*50e-9
+      let level = -1
+      meas tran level find v(xramp.trim_integral) at=$&moment
+      if ($start_level < settled) & (level - settled > beyond)
+        let beyond = level - settled
+      end
+      if ($start_level > settled) & (settled - level > beyond)
+        let beyond = settled - level
+      end
+      let k = k + 1
+    end
+    let beyond = 1000*beyond
+    if stopped
+      let beyond = $failed
+    end
+    set {$name}_beyond = "$&beyond"
+    echo "ramp bench: servo from $start_level V settles at $&settled V, $&beyond mV beyond it at most"
+  end
+
   * figures of the main run alone
   if part = 0
     let amplitude = spans[last]
@@ -171,13 +208,16 @@ foreach name $parts
     set linearity = "$&linearity"
 
     * discharge: reset edge to within 1% of the span above the base
+    * The base node itself is the reference, since it moves by a few millivolts while the switch
+    * empties the ramp into it.
     let edge = stop - 3e-9
     let window = edge + 6e-9
-    let level = base + 0.01*amplitude
+    let level = 0.01*amplitude
     let tedge = -1
     let tdone = -1
     meas tran tedge when v(reset)=0.9 rise=1 from=$&edge to=$&window
-    meas tran tdone when v(out)=$&level fall=1 from=$&edge to=$&window
+    let above = v(out) - v(ramp_base)
+    meas tran tdone when above=$&level fall=1 from=$&edge to=$&window
     let discharge = $failed
     if (tedge > 0) & (tdone > tedge)
       let discharge = (tdone - tedge)*1e9
@@ -206,6 +246,9 @@ foreach name $parts
     set vincurrent = "$&vincurrent"
     set vddcurrent = "$&vddcurrent"
     set trimvoltage = "$&trimvoltage"
+    let baselevel = $failed
+    meas tran baselevel avg v(ramp_base) from=2.46u to=2.96u
+    set baselevel = "$&baselevel"
 
     * first cycle after the input step
     echo "ramp bench: cycle after the input step"
@@ -244,6 +287,59 @@ foreach name $parts
   let part = part + 1
 end
 
+* base against VIN, and the servo's small-signal step
+echo "ramp bench: line run, VIN 3.0 V until 1.25 us and then 3.6 V, servo kicked at 2.262 us"
+alterparam width = 6.6n
+alterparam held = 0
+alterparam trim_start = 0.45
+alterparam vin_first = 3.0
+alterparam vin_second = 3.6
+alterparam step_time = 1.25e-6
+alterparam kick_time = 2.262e-6
+reset
+tran 0.1n 3.3u 0 0.5n
+let tend = time[length(time) - 1]
+let lowbase = -1
+let highbase = -1
+meas tran lowbase avg v(ramp_base) from=0.71u to=1.21u
+meas tran highbase avg v(ramp_base) from=1.71u to=2.21u
+let basechange = $failed
+if (tend > 3.29u) & (lowbase > 0) & (highbase > 0)
+  let basechange = 1000*(highbase - lowbase)
+end
+let baseshift = abs(basechange)
+echo "ramp bench: base $&lowbase V at 3.0 V, $&highbase V at 3.6 V"
+
+* Samples 1 ns before each reset edge: six before the kick give the reference, twenty after it
+* give the largest excursion each way.
+let samples = vector(66)
+let k = 40
+while k < 66
+  let moment = 9e-9 + k*50e-9
+  let level = -1
+  meas tran level find v(xramp.trim_integral) at=$&moment
+  let samples[k] = level
+  let k = k + 1
+end
+let settled = (samples[40] + samples[41] + samples[42] + samples[43] + samples[44] + samples[45])/6
+let rise = 0
+let fall = 0
+let k = 46
+while k < 66
+  if samples[k] - settled > rise
+    let rise = samples[k] - settled
+  end
+  if settled - samples[k] > fall
+    let fall = settled - samples[k]
+  end
+  let k = k + 1
+end
+let kickovershoot = $failed
+if (rise > 0.01) & (tend > 3.29u)
+  let kickovershoot = 100*fall/rise
+end
+echo "ramp bench: servo kicked from $&settled V, up by $&rise V, back below by $&fall V"
+
 * figures
 let error = $main_error
 let magnitude = abs(error)
@@ -278,5 +374,11 @@ echo "vin_current_ua = $vincurrent"
 echo "vdd_current_ua = $vddcurrent"
 echo "vin_off_current_ua = $offcurrent"
 echo "trim_v = $trimvoltage"
+echo "base_level_v = $baselevel"
+echo "base_change_mv = $&basechange"
+echo "base_shift_mv = $&baseshift"
+echo "servo_beyond_low_mv = $low_beyond"
+echo "servo_beyond_high_mv = $high_beyond"
+echo "servo_kick_overshoot_pct = $&kickovershoot"
 .endc
 .end

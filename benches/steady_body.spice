@@ -55,8 +55,8 @@ rload load 0 {load_ohms}
 * the switch node next rises, set by holding SW a DCR drop above VOUT. VC, the network
 * capacitors, the error amplifier's tail and drive, and the ramp's servo and base are held too.
 * Without the servo held, the operating point would leave it at a rail, because the ramp is not
-* reset during it; and the operating point sends the ramp current into the hold on the ramp
-* instead of through the base resistor, so the base would start 0.2 V low. The servo's
+* reset during it. The base is a port of the ramp, so its level is held on the top-level net
+* xdut.ramp_base, although the ramp's own follower holds it near there anyway. The servo's
 * integrating capacitor is held with the trim node, and the levels are fitted to the settled loop
 * at the four corners; the servo trim and the amplifier's nodes follow the process, which the
 * corner's VDD marks. A level that is off still kicks the type-III loop into its slow tail, of
@@ -80,4 +80,4 @@ rload load 0 {load_ohms}
 + v(xdut.xramp.trim_integral)={settled_trim}
 + v(sw)={enabled*(4*settled_ss+0.08*start_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_held}
-+ v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base)={settled_base}
++ v(xdut.xramp.target_full)={settled_target} v(xdut.ramp_base)={settled_base}

@@ -21,7 +21,7 @@ xcompnet vout fb vc vss compnet
 xerramp ss fb vc release ibias_erramp vdd vss erramp
 
 * modulator
-xramp vin vdd vss pulse bias_on ibias_ramp ramp ramp
+xramp vin vdd vss pulse bias_on ibias_ramp ramp ramp_base ramp
 xpwmcomp ramp vc reset ibias_pwmcomp vdd vss pwmcomp
 xpwmlogic clk reset drive_on pwm pulse vdd vss pwmlogic
 

@@ -165,6 +165,48 @@ Sample capacitor not emptied with short pulses
    With a 5.4 ns clock pulse at slow_hot the gain read +8%. The discharge gate now falls a fixed RC
    delay after the pulse, and the delay node is emptied during the pulse.
 
+Base lifted by the input rail
+   The ramp and target currents, both proportional to VIN, returned through a 5.7 kohm base
+   resistor, so the base moved 27 mV from VIN 3.0 to 3.6 V (ramp, typical, schematic) and a line
+   step left the converter's integrator to take it up. A flipped voltage follower now holds the base
+   at a level set by the bias current and a resistor, and sinks those currents: 0.08 to 0.15 mV over
+   the same step at every corner.
+
+Base follower close to ringing
+   With only a Miller capacitor across the sink, the follower's loop had 48 deg of phase margin at
+   slow_cold, because the capacitor's right-half-plane zero sat near the 10 MHz crossover. A
+   4.4 kohm resistor in series with it gives 72 deg or more (rampstability).
+
+Charging current behind VIN
+   The charging current lagged VIN by 53 ns at typical and 70 ns at slow_hot (rampstability on the
+   first build), which lifted the output by 9.4 mV in a line step. The divider's 82.5 kohm units
+   carried enough of their own capacitance to delay the tap by 25 ns, the 32/4 mirror's gate took
+   18 ns, and the V-to-I loop 8 ns. Units of 20.6 kohm, a 12/1.5 mirror, and a V-to-I loop with
+   twice the tail current and a quarter of the load's gate leave 13 to 17 ns.
+
+Gain moved by a base that held still
+   The old base drooped 10 mV across each cycle, which flattered the slope that the bench measures
+   by about 2%. With the base held the gain error moved by -2.5% at every corner, and the scale
+   capacitor was trimmed from 770 to 870 fF to centre the corners again.
+
+Base node hidden by a bench variable
+   The ramp bench's ``let base = ...`` replaced the vector of the top-level node named base, so
+   ``v(base)`` read the scalar and the discharge time stayed at its old value. The bench names the
+   node ramp_base.
+
+Converter benches stopped by a vanished node
+   Making base a port of the ramp removed the inner node xdut.xramp.base, and ngspice stopped
+   every bench that sets it from steady_body.spice with ".ic syntax error" (powerdown, fast_hot).
+   steady_body.spice now sets the top-level net xdut.ramp_base.
+
+Servo overshoot at fast_hot
+   A 30 mV kick on the servo's integrating capacitor came back 20% past its level at fast_hot in
+   the first build (16% with the faster mirror), where the servo's gain per cycle is highest. A
+   35 kohm step resistor in place of 23 kohm damped it to 7.5%, but it also passed the servo's
+   ripple within the cycle to the trim and doubled the ramp's slope change (1.3% at fast_hot). A
+   200 kohm degeneration in place of 150 kohm lowers the gain instead: 7.8% at fast_hot and a slope
+   change of 0.7% (ramp, schematic).
+
 Level shifter
 -------------
 

@@ -59,7 +59,7 @@ The project's own rows, from the design review:
 | Row | Requirement | Worst figure | Where |
 |---|---|---|---|
 | erramp_common_mode | at least 60 dB | 88.8 dB | slow_cold |
-| ramp_gain | at most 10% | 1.9% | slow_cold |
+| ramp_gain | at most 10% | 3.1% | slow_cold |
 | pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles |
 | supply_sequencing | at most 0.5 V of gate drive | 0.29 V | typical, 4 samples |
 | startup_prebias_time | at most 10 us | 10.38 us, not met | slow_hot |
@@ -72,6 +72,14 @@ The project's own rows, from the design review:
 | pwmcomp_recovery | at most 4 ns | 2.41 ns | slow_hot |
 | levelshift_delay_rise, levelshift_delay_fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot |
 | segments_follow_drive | 0 cycles | 0 | Icarus |
+| ramp_base_shift | at most 2 mV from VIN 3.0 to 3.6 V | 0.15 mV | fast_hot |
+| ramp_input_lag | at most 20 ns | 17.3 ns | slow_hot |
+| ramp_converter_stability | at least 45 deg | 57.2 deg | fast_hot |
+| ramp_base_stability | at least 45 deg | 72.0 deg | typical |
+| ramp_servo_stability | at most 10% overshoot | 7.8% | fast_hot |
+
+The ramp rows (ramp_gain and the five from ramp_base_shift on) come from `signoff sim` runs of the
+ramp and rampstability benches at the four corners, not yet from a whole sign-off.
 
 The stretch rows are missed where the table above is near them: efficiency_full_stretch (85%) only
 where efficiency_full is not measured, line_step_stretch (15 mV) at slow_cold with 21.4 mV, and
@@ -144,7 +152,8 @@ one thread, its span is its CPU time under that load.
 | sequencing | 2 x 40 us, clock held | 4 samples | 46 to 53 s |
 | pwmcycle | 4 us, modulator alone | 1 | 64 s |
 | deadtime | 132 ns | 44 | 11 to 19 s |
-| ramp | five short runs of the block | 4 | 11 to 14 s |
+| ramp | six short runs of the block | 4 | about 30 s in `signoff sim` on a shared machine (the five runs before took 21 s there) |
+| rampstability | four AC runs of the ramp, one loop broken in each of two (a script) | 4 | about 5 s in the same way |
 | pwmcomp, levelshift | short transients of one block | 4 each | 6 to 12 s |
 | erramp, bias | AC, and 130 us of the bias block | 4 each | 1 to 2 s |
 | seqreset | Icarus | 1 | under 1 s |
