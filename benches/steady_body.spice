@@ -64,4 +64,4 @@ rload load 0 {load_ohms}
 + v(xdut.xramp.trim_integral)={settled_trim_integral}
 + v(sw)={enabled*(settled_vout+0.08*settled_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_peak}
-+ v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base)={settled_base}
++ v(xdut.xramp.target_full)={settled_target} v(xdut.ramp_base)={settled_base}
