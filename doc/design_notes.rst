@@ -199,6 +199,15 @@ Converter benches stopped by a vanished node
    every bench that sets it from steady_body.spice with ".ic syntax error" (powerdown, fast_hot).
    steady_body.spice now sets the top-level net xdut.ramp_base.
 
+Line step no longer offset by the base (open)
+   With the base held still, a 3.3 to 3.6 V step at 150 mA lifts the output by 16.4 mV 0.85 us
+   after the step and still by 9.7 mV 1.85 us after it, where the first build rose 9.7 mV and then
+   sat 4.9 mV low as its base rose 15.8 mV (linestep deck at slow_cold run with and without the
+   step and subtracted, schematic). The ramp's own gain moves by only 0.1% from 3.3 to 3.6 V there
+   (ramp bench with the converter's 6.9 uA of bias), so the rise comes from outside the ramp, most
+   likely from the loop's fixed delays, whose share of each period multiplies VIN; the first
+   build's base rise cancelled most of it. Not fixed.
+
 Servo overshoot at fast_hot
    A 30 mV kick on the servo's integrating capacitor came back 20% past its level at fast_hot in
    the first build (16% with the faster mirror), where the servo's gain per cycle is highest. A
