@@ -23,13 +23,33 @@ SWEEPS = {
     "light": LIGHT,
 }
 SHARES = {"heavy_3.3": 0.25, "heavy_corner": 0.25, "light": 0.5}
-RESULT = re.compile(r"^settle (\w+)((?: \w+=\S+)*): (.*)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+WIDTH = re.compile(r"_wsel_([0-9.]+)")
 
 
-def kind_of(name, settings):
-    if name == "light":
-        return "light_quarter" if float(settings["wsel"]) == 0 else "light_full"
-    return name
+def kind_of(name, folder):
+    if name != "light":
+        return name
+    match = WIDTH.search(folder)
+    if not match:
+        sys.exit(f"settle: no width in the run folder {folder}")
+    return "light_quarter" if float(match.group(1)) == 0 else "light_full"
+
+
+def read_runs(name):
+    found = {}
+    for log in sorted((OUT / name / "spec" / "settle").glob("*/run.log")):
+        folder = log.parent.name
+        corners = [corner for corner in CORNERS if folder == corner or folder.startswith(corner + "_")]
+        if not corners:
+            sys.exit(f"settle: no corner in the run folder {folder}")
+        values = {}
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                values[match.group(1)] = match.group(2)
+        found[(corners[0], kind_of(name, folder))] = values
+    return found
 
 
 def run_sweep(name, cores):
@@ -42,16 +62,7 @@ def run_sweep(name, cores):
     (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         sys.exit(f"settle: signoff sim failed for {name}, see build/settle/{name}.log")
-    found = {}
-    for line in result.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if not match:
-            continue
-        corner = match.group(1)
-        settings = dict(item.split("=") for item in match.group(2).split())
-        values = dict(item.split("=") for item in match.group(3).split(", "))
-        found[(corner, kind_of(name, settings))] = values
-    return found
+    return read_runs(name)
 
 
 def check(levels):
@@ -64,7 +75,10 @@ def check(levels):
             text = levels[key].get(level)
             if text is None:
                 sys.exit(f"settle: {key[0]} {key[1]} printed no {level}")
-            value = float(text)
+            try:
+                value = float(text)
+            except ValueError:
+                sys.exit(f"settle: {key[0]} {key[1]} printed {level} = {text}, not a number")
             if level != "late_drift_mv" and abs(value) >= 999:
                 sys.exit(f"settle: {key[0]} {key[1]} failed to measure {level}")
         print(f"settle: {key[0]} {key[1]}: vout {levels[key]['level_vout']} V, "
@@ -99,11 +113,17 @@ def write_table(levels):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--cores", type=int, default=8)
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the table from the runs already in build/settle")
     args = parser.parse_args()
     levels = {}
-    with ThreadPoolExecutor(len(SWEEPS)) as pool:
-        for found in pool.map(lambda name: run_sweep(name, args.cores), SWEEPS):
-            levels.update(found)
+    if args.reuse:
+        for name in SWEEPS:
+            levels.update(read_runs(name))
+    else:
+        with ThreadPoolExecutor(len(SWEEPS)) as pool:
+            for found in pool.map(lambda name: run_sweep(name, args.cores), SWEEPS):
+                levels.update(found)
     check(levels)
     write_table(levels)
 

@@ -92,3 +92,67 @@ covers it. Rows named in the last column are in ``signoff/pelbuck.toml`` or in t
      - drv_en reaches the dead-time block through its own level shifter with force_off; the
        sequencer holds every seg_en low in OFF and BIAS, so no segment is on while drv_en is low.
      - ``segments_follow_drive`` (reset and enable-order test, 25% width), ``supply_sequencing``
+
+Review of the first build
+-------------------------
+
+The first build, with every block on transistors, was reviewed by reading its netlists and
+benches, by re-running its heavy and line-step benches with their waveforms kept, and by a whole
+sign-off on a slower machine. The revised plan was then read again against the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Steady-state benches not settled at their corner: the line step at slow_cold started
+       21 mV above its settled level and read its own tail as 21.4 mV of deviation.
+     - Serious
+     - Each bench starts from levels settled for its corner, width, load and VIN
+       (``make settled-levels``), prints its drift, and the line step fails when its level moves
+       by more than 2 mV.
+     - ``line_step`` at every corner; ``drift_mv`` of heavy, light, linestep and loop
+   * - Efficiency refused by its own stored-energy rule (0.1% of the delivered energy) at
+       slow_cold and at light load.
+     - Serious
+     - Efficiency = E_load / (E_VIN + E_VDD - dE) over a fixed 20-period window, with dE printed;
+       a row fails above 1% of E_load or 3 mV of drift.
+     - ``efficiency_full``, ``efficiency_light``, ``width_advantage``; known-answer cases with a
+       known dE
+   * - A line step lifting the ramp base by 15 mV, through the 5.7 kohm base resistor.
+     - Minor
+     - The base is held by a follower that sinks the ramp and target currents; faster V-to-I
+       path.
+     - ``ramp_base_shift``, ``ramp_input_lag``, ``line_step``
+   * - Start-up into a pre-biased output winding the integrator (10.38 us at slow_hot).
+     - Serious
+     - SS follows FB until release, and VC and C1 start near the level the output's duty cycle
+       needs.
+     - ``startup_time``, ``startup_prebias_time`` (1.1 V), ``startup_prebias_high_time`` (1.7 V)
+   * - Loop margin known only to about 10 deg, from a window inside the settling tail.
+     - Serious
+     - The tail is fitted and removed; the tones' phase scatter is printed and subtracted.
+     - ``loop_stability``, ``loop_margin_less_scatter``
+   * - The ramp's V-to-I amplifier and peak servo, both feedback loops, not shown stable.
+     - Minor
+     - A phase margin for each loop of the ramp, and the servo's overshoot after a kick.
+     - ``ramp_converter_stability``, ``ramp_base_stability``, ``ramp_servo_stability``
+   * - Whole sign-off near CI's limit on a slower machine, and start-up runs past the 30-minute
+       single-run limit there.
+     - Serious
+     - Settled starts and shorter full-loop runs; merged fingers in the extracted stage;
+       ``minutes`` on every long bench.
+     - The README's CPU table and the CI log
+   * - Gate resistance of wide fingers lost in a capacitance-only extraction.
+     - Serious
+     - NMOS fingers of 50 um; each gate's poly resistance computed from the drawing and added at
+       the level above; the dead-time detectors sense beyond it.
+     - ``dead_time``, ``dead_time_mismatch``, the gate-edge figure of the deadtime bench
+   * - Metal resistance charged alike at both widths by lumped resistors at the stage's ports.
+     - Serious
+     - Each segment has its own VIN, SW and PGND ports, joined at the level above through its
+       computed strap resistance.
+     - ``width_advantage`` at every corner on the extracted stage
