@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl heavy measures check clean
+.PHONY: all rtl heavy measures check clean layout layout-picture layout-merged
 
 all: rtl
 
@@ -16,6 +16,29 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(BUILD)/rtl
 	@echo "compiling the sequencer for d_cosim"
 	iverilog -g2012 -o $@ $<
+
+# power stage layout, drawn by Magic with the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/powerstage.gds
+
+$(BUILD)/gds/powerstage.gds: layout/powerstage.tcl
+	@mkdir -p $(BUILD)/gds
+	@echo "drawing the power stage"
+	$(MAGIC) layout/powerstage.tcl
+
+# picture of the power stage for the documents
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/powerstage.gds doc/powerstage.png
+
+# extracted power stage with each switch's parallel fingers merged
+layout-merged: $(BUILD)/extracted/powerstage_merged.spice
+
+$(BUILD)/extracted/powerstage_merged.spice: $(BUILD)/gds/powerstage.gds layout/merged.tcl layout/junctions.py cells/powerstage.spice
+	@mkdir -p $(BUILD)/extracted/merged
+	@echo "extracting the power stage with merged fingers"
+	$(MAGIC) layout/merged.tcl
+	python3 layout/junctions.py $(BUILD)/extracted/merged/powerstage_raw.spice cells/powerstage.spice $@
 
 # main job: heavy bench at typical
 heavy: rtl

@@ -22,6 +22,114 @@ Power PMOS leakage far below its budget
    37 nA for all four segments at fast_hot, 3.6 V, with SW at 0 V. The supervisor, which needs a
    steady pull-up current, was allowed up to 0.8 uA in its place (below).
 
+Latch-up distance in the first drawing
+   Magic's full rules flagged 220 PMOS and 186 NMOS diffusion points more than 15 um from a tap
+   (LU.3, LU.2): the first drawing had taps only in the two rings, and a 40 um wide switch under
+   them. Each switch is now drawn as two halves with a tap column between them, and further tap
+   columns run between the switches and the inverters, joined to the rings.
+
+Switch node resistance through the low-side row
+   The switch node leaves each segment at the bottom edge, so the high side's current crosses the
+   low-side row. On 4 x 3.9 um of metal3 and metal4 alone that path computed to 0.16 ohm per
+   segment, a tenth of the PMOS. A 38 um metal5 plate over each segment now carries the switch
+   node too, and the path is 0.05 ohm (layout/resistance.py, typical, 27 C).
+
+Merged extraction multiplied the junctions
+   ``ext2spice merge conservative`` gives a merged device the whole junction area of its nets,
+   up to 709 um2 of source with ``M=50``, which ngspice multiplies by m once more. The merged
+   netlist's junction area and perimeter are now shared among the devices on each net and written
+   per finger (layout/junctions.py), so each net keeps the area that Magic found.
+
+Drawn power stage
+-----------------
+
+The stage is four identical segments side by side, 58 um apart, all in one orientation. In each
+segment the high-side PMOS (50 fingers of 85/0.5 um) sits in the top row between its two last
+inverter devices, and the low-side NMOS (40 fingers of 50/0.5 um) in the bottom row between theirs.
+Every PMOS lies in one n-well inside the VIN guard ring (port ``well``), every NMOS inside the one
+PGND p-tap ring (port ``substrate``), and the two rings separate the rows. Each switch is drawn as
+two halves with a tap column between them. Metal2 straps 4 um wide cross the fingers every 10 um,
+source and drain in turn, so each net has a strap every 20 um; eight metal3 and metal4 stripes of
+3.9 um collect the straps, and a metal5 plate adds to the switch node. The segment's ``vin`` port is
+at the top edge and its ``sw`` and ``pgnd`` ports at the bottom edge, all on metal3. The gates are
+contacted at both ends through metal1 bars, fed from a metal3 column beside each switch.
+
+.. image:: powerstage.png
+
+The stage measures 238 x 170 um (40,460 um2).
+
+==========================================  ====================================================
+Command                                     What it does
+==========================================  ====================================================
+``make layout``                             draws build/gds/powerstage.gds (layout/powerstage.tcl)
+``make layout-merged``                      extracts it with each switch's fingers merged
+``make layout-picture``                     redraws doc/powerstage.png
+``python3 layout/resistance.py``            computes the resistance table below
+``signoff run signoff/powerstage.toml``     DRC, LVS, on-resistance rows and the planted fault
+==========================================  ====================================================
+
+Ports of ``powerstage`` (K is the segment, 0 to 3):
+
+============  ================================================================================
+Port          Function
+============  ================================================================================
+pdriveK       input of the last inverters (high side)
+ndriveK       input of the last inverters (low side)
+poutK         output of the high-side inverter; joined to pgateK through the gate resistor
+noutK         output of the low-side inverter; joined to ngateK through the gate resistor
+pgateK        gate of the segment's PMOS switch
+ngateK        gate of the segment's NMOS switch
+swK           the segment's switch-node stripes, bottom edge
+vinK          the segment's input stripes, top edge
+pgndK         the segment's ground stripes, bottom edge
+well          the n-well and its VIN guard ring, body of every PMOS
+substrate     the PGND p-tap ring, body of every NMOS and the only substrate tap
+============  ================================================================================
+
+A capacitance-only extraction has no metal or poly resistance, so you find it in
+cells/powerpath.spice as stated resistors, computed by layout/resistance.py. Each element is a
+one-dimensional line: current enters where the fingers or straps feed it and leaves where it is
+collected, and the value dissipates the same power as the line. Values are per segment, at 27 C
+and the kit's typical sheet resistance:
+
+==========================  ===========================================  ===========  ==========
+Element                     Geometry                                     Sheet, ohm   Value, ohm
+==========================  ===========================================  ===========  ==========
+VIN stripes                 4 x 3.9 um metal3 + metal4, 92 um, 5 straps  0.0455 each  0.0496
+PMOS source fingers         26 x 0.32 um metal1, 85 um, straps at 20 um  0.123        0.0028
+VIN straps                  5 x 4 um metal2, 42 um                       0.123        0.0008
+SW stripes, PMOS current    stripes + 38 um metal5, 162 um               0.0272 (m5)  0.0515
+SW stripes, NMOS current    the same, fed at 25 and 45 um                             0.0144
+PMOS drain fingers          26 x 0.32 um metal1, 85 um                   0.123        0.0037
+SW straps, PMOS row         4 x 4 um metal2, 42 um                       0.123        0.0010
+NMOS drain fingers          22 x 0.32 um metal1, 50 um                   0.123        0.0128
+SW straps, NMOS row         2 x 4 um metal2, 39 um                       0.123        0.0010
+PGND stripes                4 x 3.9 um metal3 + metal4, 57 um, 3 straps  0.0455 each  0.0381
+NMOS source fingers         20 x 0.32 um metal1, 50 um                   0.123        0.0053
+PGND straps                 3 x 4 um metal2, 42 um                       0.123        0.0014
+PMOS gate poly              50 fingers 85/0.5 um, both ends: R/12 each   48.1         13.62
+NMOS gate poly              40 fingers 50/0.5 um, both ends: R/12 each   48.1         10.01
+Gate bars                   2 x 1.6 um metal1, about 40 um, fed at one   0.123        0.55
+                            end
+PMOS gate column            1 um metal3, 44 um to each bar               0.0455       1.01
+NMOS gate column            1 um metal3, 27 um to each bar               0.0455       0.61
+Common bus (each of three)  30 um metal5, 240 um, pin in the middle      0.0272       0.0197
+==========================  ===========================================  ===========  ==========
+
+In cells/powerpath.spice these become, per segment, rpgateK = 15.2 ohm from poutK to pgateK,
+rngateK = 11.2 ohm from noutK to ngateK, rvinK = 0.095 ohm, rswK = 0.028 ohm and rpgndK =
+0.045 ohm to the common nodes, and 0.020 ohm for each common bus to the pins; ``well`` joins vin and
+``substrate`` pgnd. The high side's extra switch-node length (0.051 - 0.014 ohm) sits in rvinK,
+since it is in series with the input only while the PMOS conducts. The common buses are not drawn:
+they assume all four segments carry equal current. Each value scales by the corner's sheet
+resistance (1.15 times at the slow corners, 0.85 at fast_hot, poly 0.87) and by its layer's
+temperature coefficients from the parameter ``temperature``. The kit's combined models, which
+signoff simulates, give 55.6 ohm per square of poly at the high corner.
+
+Extracted, Magic gives every finger its own device (412 in all). ``make layout-merged`` extracts the
+same GDS with ``ext2spice merge conservative`` into build/extracted/powerstage_merged.spice (24
+devices), and both configurations sign off on that netlist.
+
 Bias, supervisor and logic
 --------------------------
 

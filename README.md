@@ -27,7 +27,7 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
 ## Results
 
 Figures come from the whole sign-off, `make check` (`signoff run`) in `.ci/run` on a clean clone,
-on the schematic: no layout is drawn yet. Each row is run at the four corners of the locked table
+on the schematic, before the power stage was drawn. Each row is run at the four corners of the locked table
 (typical, slow_cold, slow_hot, fast_hot) unless it names fewer, and the worst figure is given with
 where it occurs; regulation_mismatch runs 8 mismatch samples at typical. The whole table is left
 in `build/signoff/pelbuck/spec/table.md`. Rows not met are listed with their figures and reasons
@@ -91,6 +91,16 @@ make heavy      # heavy bench at typical: regulation error, efficiency, control 
 (`make measures`: each bench's measurement file on synthetic signals with known answers, in
 `tests/`), then `signoff run` on every configuration in `signoff/`, and then prints
 `signoff/pending`, the list of what is not met yet.
+
+## Drawn power stage
+
+The power stage is the one drawn block. `make layout` draws it in Magic from the kit's device
+generators (`layout/powerstage.tcl`, 238 x 170 um), `make layout-merged` extracts it for the benches,
+and `signoff run signoff/powerstage.toml` signs it off on its own: DRC, LVS, its on-resistance rows
+and a planted via fault. Every bench of `signoff/pelbuck.toml` simulates the extracted stage, with
+the metal and gate resistance that the drawing computes added in `cells/powerpath.spice`. The
+design, a picture and the resistance table are in `doc/design_notes.rst`, section "Drawn power
+stage".
 
 ## Ports
 
