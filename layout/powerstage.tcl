@@ -1,6 +1,6 @@
 # Pelbuck power stage layout
 
-# Run from the project root with the kit's magicrc: magic -dnull -noconsole layout/powerstage.tcl
+# Run from the project root by make layout, which starts Magic with the kit's magicrc.
 # All sizes in um. One segment is drawn from x = 0 at the left of its driver column.
 
 # plan
