@@ -25,7 +25,9 @@ layout: $(BUILD)/gds/powerstage.gds
 $(BUILD)/gds/powerstage.gds: layout/powerstage.tcl
 	@mkdir -p $(BUILD)/gds
 	@echo "drawing the power stage"
-	$(MAGIC) layout/powerstage.tcl
+	rm -f $@
+	$(MAGIC) layout/powerstage.tcl </dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # picture of the power stage for the documents
 layout-picture: layout
@@ -37,11 +39,12 @@ layout-merged: $(BUILD)/extracted/powerstage_merged.spice
 $(BUILD)/extracted/powerstage_merged.spice: $(BUILD)/gds/powerstage.gds layout/merged.tcl layout/junctions.py cells/powerstage.spice
 	@mkdir -p $(BUILD)/extracted/merged
 	@echo "extracting the power stage with merged fingers"
-	$(MAGIC) layout/merged.tcl
+	rm -f $(BUILD)/extracted/merged/powerstage_raw.spice $@
+	$(MAGIC) layout/merged.tcl </dev/null
 	python3 layout/junctions.py $(BUILD)/extracted/merged/powerstage_raw.spice cells/powerstage.spice $@
 
 # main job: heavy bench at typical
-heavy: rtl
+heavy: rtl layout-merged
 	signoff sim signoff/pelbuck.toml heavy --corner typical --samples 0
 
 # measurement files against known answers
@@ -49,7 +52,7 @@ measures:
 	python3 tests/run_measures.py
 
 # measurement tests, then the whole sign-off on every configuration
-check: rtl measures
+check: rtl measures layout-merged
 	@status=0; \
 	for config in $(CONFIGURATIONS); do \
 	  echo "signoff run $$config"; \

@@ -38,14 +38,14 @@ xpowerstage pdrive0 pdrive1 pdrive2 pdrive3 ndrive0 ndrive1 ndrive2 ndrive3
 .param metal5_scale = {(vdd < 1.7 ? 1.164 : (vdd > 1.9 ? 0.800 : 1))*(1 + 3.5e-3*heat - 7.5e-7*heat*heat)}
 
 * gate resistance of each segment
-rpgate0 pout0 pgate0 {13.62*poly_scale + 0.55*metal1_scale + 1.01*metal3_scale} $ 50 poly fingers 85/0.5 um at R/12, two metal1 bars, metal3 column
-rpgate1 pout1 pgate1 {13.62*poly_scale + 0.55*metal1_scale + 1.01*metal3_scale} $ as segment 0
-rpgate2 pout2 pgate2 {13.62*poly_scale + 0.55*metal1_scale + 1.01*metal3_scale} $ as segment 0
-rpgate3 pout3 pgate3 {13.62*poly_scale + 0.55*metal1_scale + 1.01*metal3_scale} $ as segment 0
-rngate0 nout0 ngate0 {10.01*poly_scale + 0.55*metal1_scale + 0.61*metal3_scale} $ 40 poly fingers 50/0.5 um at R/12, two metal1 bars, metal3 column
-rngate1 nout1 ngate1 {10.01*poly_scale + 0.55*metal1_scale + 0.61*metal3_scale} $ as segment 0
-rngate2 nout2 ngate2 {10.01*poly_scale + 0.55*metal1_scale + 0.61*metal3_scale} $ as segment 0
-rngate3 nout3 ngate3 {10.01*poly_scale + 0.55*metal1_scale + 0.61*metal3_scale} $ as segment 0
+rpgate0 pout0 pgate0 {13.62*poly_scale + 0.30*metal1_scale + 0.63*metal3_scale} $ 50 poly fingers 85/0.5 um at R/12, two metal1 bars, metal3 column
+rpgate1 pout1 pgate1 {13.62*poly_scale + 0.30*metal1_scale + 0.63*metal3_scale} $ as segment 0
+rpgate2 pout2 pgate2 {13.62*poly_scale + 0.30*metal1_scale + 0.63*metal3_scale} $ as segment 0
+rpgate3 pout3 pgate3 {13.62*poly_scale + 0.30*metal1_scale + 0.63*metal3_scale} $ as segment 0
+rngate0 nout0 ngate0 {10.01*poly_scale + 0.30*metal1_scale + 0.28*metal3_scale} $ 40 poly fingers 50/0.5 um at R/12, two metal1 bars, metal3 column
+rngate1 nout1 ngate1 {10.01*poly_scale + 0.30*metal1_scale + 0.28*metal3_scale} $ as segment 0
+rngate2 nout2 ngate2 {10.01*poly_scale + 0.30*metal1_scale + 0.28*metal3_scale} $ as segment 0
+rngate3 nout3 ngate3 {10.01*poly_scale + 0.30*metal1_scale + 0.28*metal3_scale} $ as segment 0
 
 * metal inside each segment
 * The high side's share of the switch-node stripes sits in the input resistor: the two are in

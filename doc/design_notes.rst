@@ -40,6 +40,14 @@ Merged extraction multiplied the junctions
    netlist's junction area and perimeter are now shared among the devices on each net and written
    per finger (layout/junctions.py), so each net keeps the area that Magic found.
 
+Gate edge over 1 ns at slow_hot on the extracted stage
+   With the gate resistance added and the stage extracted, the slowest gate edge (10 to 90% of
+   VIN) measured 1.014 ns at slow_hot against the 1 ns driver requirement (deadtime, extracted;
+   0.80 ns at typical). Gate bars of 3 um instead of 1.6 um and wider metal3 gate columns took
+   0.6 ohm from each gate net and gave 1.010 ns. The rest lies in the poly (13.6 ohm on the PMOS
+   gate) and the extracted gate capacitance; the last inverters still need more width, which is
+   open.
+
 Drawn power stage
 -----------------
 
@@ -109,15 +117,15 @@ NMOS source fingers         20 x 0.32 um metal1, 50 um                   0.123  
 PGND straps                 3 x 4 um metal2, 42 um                       0.123        0.0014
 PMOS gate poly              50 fingers 85/0.5 um, both ends: R/12 each   48.1         13.62
 NMOS gate poly              40 fingers 50/0.5 um, both ends: R/12 each   48.1         10.01
-Gate bars                   2 x 1.6 um metal1, about 40 um, fed at one   0.123        0.55
+Gate bars                   2 x 3 um metal1, about 40 um, fed at one     0.123        0.30
                             end
-PMOS gate column            1 um metal3, 44 um to each bar               0.0455       1.01
-NMOS gate column            1 um metal3, 27 um to each bar               0.0455       0.61
+PMOS gate column            1.6 um metal3, 44 um to each bar             0.0455       0.63
+NMOS gate column            2.2 um metal3, 27 um to each bar             0.0455       0.28
 Common bus (each of three)  30 um metal5, 240 um, pin in the middle      0.0272       0.0197
 ==========================  ===========================================  ===========  ==========
 
-In cells/powerpath.spice these become, per segment, rpgateK = 15.2 ohm from poutK to pgateK,
-rngateK = 11.2 ohm from noutK to ngateK, rvinK = 0.095 ohm, rswK = 0.028 ohm and rpgndK =
+In cells/powerpath.spice these become, per segment, rpgateK = 14.6 ohm from poutK to pgateK,
+rngateK = 10.6 ohm from noutK to ngateK, rvinK = 0.095 ohm, rswK = 0.028 ohm and rpgndK =
 0.045 ohm to the common nodes, and 0.020 ohm for each common bus to the pins; ``well`` joins vin and
 ``substrate`` pgnd. The high side's extra switch-node length (0.051 - 0.014 ohm) sits in rvinK,
 since it is in series with the input only while the PMOS conducts. The common buses are not drawn:
@@ -138,7 +146,9 @@ NMOS, full width         stageresistance   slow_hot    extracted   0.362 ohm
 PMOS, full width         stageresistance   fast_hot    extracted   0.455 ohm
 NMOS, full width         stageresistance   fast_hot    extracted   0.335 ohm
 min_gap_ns               deadtime          typical     extracted   1.10 ns
-gate_edge_ns             deadtime          typical     extracted   0.80 ns
+gate_edge_ns             deadtime          typical     extracted   0.81 ns
+min_gap_ns               deadtime          slow_hot    extracted   1.64 ns
+gate_edge_ns             deadtime          slow_hot    extracted   1.01 ns
 min_gap_ns               deadtime          typical     schematic   1.16 ns
 gate_edge_ns             deadtime          typical     schematic   0.68 ns
 efficiency_pct           heavy             typical     extracted   88.03%

@@ -15,8 +15,8 @@ set finger_pitch 0.79
 # columns on metal3: driver inputs, inverter outputs, switch gates
 set pdrive_column {0.0 1.0}
 set pout_column {3.3 5.3}
-set pgate_column {7.0 8.0}
-set ngate_column {47.7 48.7}
+set pgate_column {6.5 8.1}
+set ngate_column {47.1 49.3}
 set nout_column {51.86 53.86}
 set ndrive_column {55.6 56.6}
 
@@ -106,7 +106,7 @@ for {set segment 0} {$segment < $segment_count} {incr segment} {
         set bar_right [expr {max($first + $fingers * $finger_pitch - 0.165, $column_right)}]
         foreach side {1 -1} {
             set inner [expr {$centre_y + $side * ($half + 0.205)}]
-            set outer [expr {$centre_y + $side * ($half + 1.8)}]
+            set outer [expr {$centre_y + $side * ($half + 3.2)}]
             set y1 [expr {min($inner, $outer)}]
             set y2 [expr {max($inner, $outer)}]
             rect m1 $bar_left $y1 $bar_right $y2
@@ -116,10 +116,10 @@ for {set segment 0} {$segment < $segment_count} {incr segment} {
     }
 
     # gate and driver columns on metal3
-    column $x0 $pdrive_column [expr {$nmos_y - 25.8}] [expr {$pmos_y + 44.3}]
-    column $x0 $pgate_column [expr {$pmos_y - 44.3}] [expr {$pmos_y + 44.3}]
-    column $x0 $ngate_column [expr {$nmos_y - 26.8}] [expr {$nmos_y + 26.8}]
-    column $x0 $ndrive_column [expr {$nmos_y - 26.8}] [expr {$pmos_y + 39.3}]
+    column $x0 $pdrive_column [expr {$nmos_y - 27.2}] [expr {$pmos_y + 45.7}]
+    column $x0 $pgate_column [expr {$pmos_y - 45.7}] [expr {$pmos_y + 45.7}]
+    column $x0 $ngate_column [expr {$nmos_y - 28.2}] [expr {$nmos_y + 28.2}]
+    column $x0 $ndrive_column [expr {$nmos_y - 28.2}] [expr {$pmos_y + 40.7}]
     column $x0 $pout_column [expr {$nmos_y - 12.0}] [expr {$pmos_y + 32.0}]
     column $x0 $nout_column [expr {$nmos_y - 12.0}] [expr {$pmos_y + 32.0}]
 

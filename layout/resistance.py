@@ -115,14 +115,14 @@ pfinger = SHEET["poly"] * 85 / 0.5 / 12 / 50
 add("pmos gate poly", "50 fingers 85/0.5 um, both ends", "poly", pfinger)
 nfinger = SHEET["poly"] * 50 / 0.5 / 12 / 40
 add("nmos gate poly", "40 fingers 50/0.5 um, both ends", "poly", nfinger)
-pbars = line(42.0, per_um([("metal1", 1.595)]), [(0.5, 42.0, 1)], [(0, 0)]) / 2
-add("pmos gate bars", "2 x 1.6 um metal1, 42 um, fed at one end", "metal1", pbars)
-nbars = line(36.0, per_um([("metal1", 1.595)]), [(3.5, 36.0, 1)], [(0, 0)]) / 2
-add("nmos gate bars", "2 x 1.6 um metal1, 36 um, fed at one end", "metal1", nbars)
-pcolumn = SHEET["metal3"] * 44.3 / 1.0 / 2
-add("pmos gate column", "1 um metal3, 44 um to each bar", "metal3", pcolumn)
-ncolumn = SHEET["metal3"] * 26.8 / 1.0 / 2
-add("nmos gate column", "1 um metal3, 27 um to each bar", "metal3", ncolumn)
+pbars = line(42.0, per_um([("metal1", 2.995)]), [(1.0, 42.0, 1)], [(0, 0)]) / 2
+add("pmos gate bars", "2 x 3 um metal1, 42 um, fed at one end", "metal1", pbars)
+nbars = line(37.0, per_um([("metal1", 2.995)]), [(3.5, 37.0, 1)], [(0, 0)]) / 2
+add("nmos gate bars", "2 x 3 um metal1, 37 um, fed at one end", "metal1", nbars)
+pcolumn = SHEET["metal3"] * 44.3 / 1.6 / 2
+add("pmos gate column", "1.6 um metal3, 44 um to each bar", "metal3", pcolumn)
+ncolumn = SHEET["metal3"] * 26.8 / 2.2 / 2
+add("nmos gate column", "2.2 um metal3, 27 um to each bar", "metal3", ncolumn)
 
 # common straps at the level above
 # Three 30 um metal5 buses along the stage, 240 um long, each with its pin in the middle and the
