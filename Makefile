@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl heavy measures settled-levels check clean
+.PHONY: all rtl heavy measures settled-levels check clean layout layout-picture layout-merged
 
 all: rtl
 
@@ -17,12 +17,38 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 	@echo "compiling the sequencer for d_cosim"
 	iverilog -g2012 -o $@ $<
 
+# power stage layout, drawn by Magic with the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/powerstage.gds
+
+$(BUILD)/gds/powerstage.gds: layout/powerstage.tcl
+	@mkdir -p $(BUILD)/gds
+	@echo "drawing the power stage"
+	rm -f $@
+	$(MAGIC) layout/powerstage.tcl </dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# picture of the power stage for the documents
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/powerstage.gds doc/powerstage.png
+
+# extracted power stage with each switch's parallel fingers merged
+layout-merged: $(BUILD)/extracted/powerstage_merged.spice
+
+$(BUILD)/extracted/powerstage_merged.spice: $(BUILD)/gds/powerstage.gds layout/merged.tcl layout/junctions.py cells/powerstage.spice
+	@mkdir -p $(BUILD)/extracted/merged
+	@echo "extracting the power stage with merged fingers"
+	rm -f $(BUILD)/extracted/merged/powerstage_raw.spice $@
+	$(MAGIC) layout/merged.tcl </dev/null
+	python3 layout/junctions.py $(BUILD)/extracted/merged/powerstage_raw.spice cells/powerstage.spice $@
+
 # main job: heavy bench at typical
-heavy: rtl
+heavy: rtl layout-merged
 	signoff sim signoff/pelbuck.toml heavy --corner typical --samples 0
 
 # start levels of the steady-state benches, after a design change
-settled-levels: rtl
+settled-levels: rtl layout-merged
 	python3 benches/settle.py
 
 # measurement files against known answers
@@ -30,7 +56,7 @@ measures:
 	python3 tests/run_measures.py
 
 # measurement tests, then the whole sign-off on every configuration
-check: rtl measures
+check: rtl measures layout-merged
 	@status=0; \
 	for config in $(CONFIGURATIONS); do \
 	  echo "signoff run $$config"; \
