@@ -134,7 +134,8 @@ resistance (1.15 times at the slow corners, 0.85 at fast_hot, poly 0.87) and by 
 temperature coefficients from the parameter ``temperature``. The kit's combined models, which
 signoff simulates, give 55.6 ohm per square of poly at the high corner.
 
-Results, with the resistors above in cells/powerpath.spice in both netlists:
+Results, with the resistors above in cells/powerpath.spice in both netlists (the two schematic
+rows were run with the first gate metal, 0.6 ohm more on each gate net):
 
 =======================  ================  ==========  ==========  =====================
 Figure                   Bench             Corner      Netlist     Value
@@ -151,17 +152,18 @@ min_gap_ns               deadtime          slow_hot    extracted   1.64 ns
 gate_edge_ns             deadtime          slow_hot    extracted   1.01 ns
 min_gap_ns               deadtime          typical     schematic   1.16 ns
 gate_edge_ns             deadtime          typical     schematic   0.68 ns
-efficiency_pct           heavy             typical     extracted   88.03%
+efficiency_pct           heavy             typical     extracted   88.01%
 efficiency_pct           heavy             typical     schematic   88.53%
-vout_error_pct           heavy             typical     extracted   0.20%
+vout_error_pct           heavy             typical     extracted   0.22%
 =======================  ================  ==========  ==========  =====================
 
 The stageresistance rows hold the full-width on-resistance without strap metal: at most 0.42 and
 0.29 ohm at tt (the targets with 5% and 4%), and at most 1.3 times the targets, 0.52 and 0.364 ohm,
 at every corner, the rise that the efficiency budget allows at slow_hot. The NMOS reaches 0.362
 ohm at slow_hot, close to that limit. One heavy run took about 10 minutes of wall time on a loaded
-machine on either netlist (815 s for the extracted one, of which about 3.5 minutes went to Magic's
-extraction and match, and 580 s for the schematic).
+machine on either netlist (767 s for the extracted one, of which about 3.5 minutes went to Magic's
+extraction and match, and 580 s for the schematic). ``make layout-merged`` itself takes about 5
+minutes of Magic.
 
 Extracted, Magic gives every finger its own device (412 in all). ``make layout-merged`` extracts the
 same GDS with ``ext2spice merge conservative`` into build/extracted/powerstage_merged.spice (24
