@@ -425,7 +425,7 @@ Full-loop benches not settled
    the slow nodes held (VOUT, the inductor current, SS, the network, VC, the servo and the ramp at
    a consistent phase).
 
-Stored-energy check failing away from typical (open)
+Stored-energy check failing away from typical
    With the held levels fitted at typical, the heavy bench at slow_hot and fast_hot moved the
    stored energy by 0.42 to 1.1% over its window, against 0.1%, and printed no efficiency; the
    light bench, at a third of the load power, moved it by 1.4 to 2%. Each level that starts off
@@ -454,6 +454,11 @@ Stored-energy check failing away from typical (open)
    11 mV from where it starts, and at a third of the load power the 1 us tail moves the stored
    energy by 6.7 to 9% in its 2.5 us settle at typical. Its rows stay in signoff/pending, with the
    efficiency over the chosen window, which the benches print as window_efficiency.
+
+   Fixed by two changes together. The efficiency now counts the stored energy in the balance,
+   E_load / (E_VIN + E_VDD - dE), over one fixed window of the last 20 periods, and fails only
+   when dE exceeds 1% of E_load or the output drifts by more than 3 mV; and every steady-state
+   bench starts from levels settled for its own corner, width, load and VIN (below).
 
 Width change at the end of soft-start
    With the selected width applied only after SOFTSTART, a start-up with 25% width at 50 mA took
@@ -508,3 +513,28 @@ Failed measures in ngspice
    line of a control block redirects output to a file. Every bench sets each figure to a failing
    value first and overwrites it only on success, and comparisons outside ``if`` and ``while`` use
    ``gt`` and ``lt``.
+
+Start levels fitted by VDD
+   The steady-state benches started from levels fitted to the four corners by VDD, which slow_cold
+   and slow_hot share, and from one level for both widths of the light bench, whose runs need VC
+   12 to 16 mV apart. The line step at slow_cold started 21 mV above its settled level. The
+   corners now carry their temperature, and ``make settled-levels`` runs each case of the heavy,
+   light, line-step and loop benches (corner, VIN, width and load) from the present levels and
+   writes the state 5 ns before a clock edge into benches/settled_levels.spice, which the benches
+   include. A first pass of 6 us runs still ended 0.2 to 2.6 mV per half microsecond from settled,
+   because a 1.55 to 2 us tail had started from up to 20 mV; the settling run now reads the tail's
+   decay from the output's averages at 2, 3 and 4 us and extrapolates each level to where the tail
+   is heading.
+
+Loop window and phase scatter
+   With a settled start the loop bench starts its 4 us window 0.5 us in, where the tones' onset
+   still leaves a slow tail. The first build's straight line does not remove a bent tail: a
+   known-answer case with a 1.5 us decay of 20 mV reads 54.0 deg for 56.7 through it. A cubic is now fitted
+   on copies of its terms made orthogonal to the tones and removed whole, and the bench prints the
+   scatter of the four phases about a line in log frequency and the margin less that scatter, a row
+   of its own.
+
+Line-step level after the step
+   The level after the step is taken where the loop's tail is heading, from the averages over the
+   last three half microseconds, so a 3 us run can tell a level that moved from one still settling.
+
