@@ -19,8 +19,12 @@ vdiff ref_input ref dc 0
 rss ref_input inp 100k
 css inp 0 10p
 
+* ramp base, 0.16 V behind the ramp's 5.7 kohm
+vbase base_source 0 0.16
+rbase base_source base 5.7k
+
 * amplifier and network
-xamp inp fb amp_out release ibias vdd 0 erramp
+xamp inp fb amp_out release ibias vdd 0 vout base erramp
 xnet vout fb vc 0 compnet
 
 * comparator input, about 50 fF as a 5 x 5 um MIM capacitor
@@ -56,7 +60,7 @@ let dc_gain_db = -999
 let cm_gain_min_db = -999
 let supply_ua = 99999
 let offset_mv = 999
-let held_out_mv = 999
+let held_error_mv = 999
 let held_supply_ua = 99999
 let out_low_v = 9
 let out_high_v = -9
@@ -191,10 +195,13 @@ destroy all
 alter ibias dc=10u
 
 * release held low
+* The held output must sit at the base plus a quarter of VOUT above it. The servo is stopped, so VOUT is 4 x SS.
 echo "erramp: release low"
 alter vrelease dc=0
+alter eservo gain=0
 op
-let const.held_out_mv = v(amp_out)*1000
+let const.held_error_mv = abs(v(amp_out) - v(base) - (v(vout) - v(base))/4)*1000
+echo "erramp: held output $&const.held_error_mv mV from the hold level"
 let const.held_supply_ua = -i(vsupply)*1e6
 destroy all
 
@@ -207,7 +214,7 @@ echo "dc_gain_db = $&dc_gain_db"
 echo "cm_gain_min_db = $&cm_gain_min_db"
 echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
-echo "held_out_mv = $&held_out_mv"
+echo "held_error_mv = $&held_error_mv"
 echo "held_supply_ua = $&held_supply_ua"
 echo "out_low_v = $&out_low_v"
 echo "out_high_v = $&out_high_v"

@@ -18,7 +18,7 @@ rcontrol vc_source vc 10k
 ccontrol vc 0 1p
 
 * ramp, comparator, latch and the level shifter they drive
-xramp vin vdd 0 pulse enable ibias_ramp ramp ramp
+xramp vin vdd 0 pulse enable ibias_ramp ramp base ramp
 xpwmcomp ramp vc reset ibias_pwmcomp vdd 0 pwmcomp
 xpwmlogic clk reset enable pwm pulse vdd 0 pwmlogic
 xshift pwm pwm_high 0 vdd 0 vin 0 levelshift

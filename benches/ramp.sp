@@ -26,7 +26,7 @@ ren ensource en 100
 .ic v(xramp.trim)={trim_start}
 
 * block and comparator load
-xramp vin vdd 0 reset en ibias out ramp
+xramp vin vdd 0 reset en ibias out base ramp
 cload out 0 50f
 
 .control

@@ -51,9 +51,9 @@ rload vout 0 {load_ohms}
 .control
 set num_threads=1
 save v(vout) v(enable) v(pgood) v(sw)
-tran 1n 11u uic
+tran 1n 10.6u uic
 
 let enable_time = 210.5n
-let stop_time = 11u
+let stop_time = 10.6u
 .include startup.control
 .endc

@@ -80,4 +80,4 @@ rload load 0 {load_ohms}
 + v(xdut.xramp.trim_integral)={settled_trim}
 + v(sw)={enabled*(4*settled_ss+0.08*start_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_held}
-+ v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base)={settled_base}
++ v(xdut.xramp.target_full)={settled_target} v(xdut.ramp_base)={settled_base}

@@ -16,12 +16,12 @@ xsupervisor vin pgnd vdd vss force_off supply_ok supervisor
 xbias bias_on ibias_erramp ibias_pwmcomp ibias_ramp vdd vss bias
 
 * error path
-xsoftstart vref ss release vdd vss softstart
+xsoftstart vref ss release vdd vss fb softstart
 xcompnet vout fb vc vss compnet
-xerramp ss fb vc release ibias_erramp vdd vss erramp
+xerramp ss fb vc release ibias_erramp vdd vss vout ramp_base erramp
 
 * modulator
-xramp vin vdd vss pulse bias_on ibias_ramp ramp ramp
+xramp vin vdd vss pulse bias_on ibias_ramp ramp ramp_base ramp
 xpwmcomp ramp vc reset ibias_pwmcomp vdd vss pwmcomp
 xpwmlogic clk reset drive_on pwm pulse vdd vss pwmlogic
 

@@ -1,5 +1,5 @@
 * Ramp generator
-.subckt ramp vin vdd vss reset en ibias out
+.subckt ramp vin vdd vss reset en ibias out base
 
 * bias
 xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 4/2 diode: ibias sits near 0.75 V, far below VDD - 0.3 V

@@ -70,6 +70,30 @@ Right-half-plane zero
    A 1 kohm nulling resistor is below 1/gm of the drive (about 1.85 kohm), and GBW was only 44 MHz
    at slow_hot. 3.3 kohm with 1.0 pF gives 64 MHz.
 
+Output dip and overshoot at release
+   The output is now held at the ramp base plus a quarter of VOUT above it, with the drive and the
+   sink both off. With the sink's gate switched straight to ibias, VC fell from 0.39 to 0.02 V at
+   release and then rose to 0.56 V within 150 ns (the amplifier, network and soft-start alone, VOUT
+   held at 1.1 V, slow_hot, schematic): the sink came on about 50 ns before the first stage had
+   pulled the drive's gate down from VDD. The sink's gate now charges through a 0.42/2 um switch,
+   and VC stays between 0.20 and 0.42 V at slow_hot (held at 0.39 V); the other corners still
+   swing from 0.18 to 0.51 V (typical), 0.00 to 0.49 V (slow_cold) and 0.19 to 0.58 V (fast_hot),
+   for about 150 ns. A release that keeps the drive's gate near its working level is still to be
+   found (open).
+
+Sink gate behind a switch (open)
+   The switch that turns the sink off leaves the sink's gate behind a few tens of kohm instead of
+   on the large ibias node, so the output reaches it through the sink's gate-drain capacitance.
+   The DC figures are unchanged, but GBW fell from 73.3 to 71.7 MHz at typical and from 64.1 to
+   62.4 MHz at slow_hot, and the phase margin at fast_hot from 72.4 to 71.5 deg (erramp,
+   schematic). A stronger switch whose gate rises slowly would restore the old figures.
+
+Held output lifted at fast_hot
+   The held output sits 2 to 4 mV from the hold level at typical and the slow corners, and 29 mV
+   above it at fast_hot (erramp, schematic): the drive's off current, about 0.6 uA at 105 C, flows
+   into the hold divider's 50 kohm. The hold level is a quarter of the base, about 40 mV, below the
+   level the duty cycle needs, so VC still starts below it.
+
 PWM comparator
 --------------
 
@@ -263,13 +287,28 @@ Width change at the end of soft-start
    just before the output settled. The width is now applied halfway through SOFTSTART, when the
    inrush has fallen below a tenth of its start.
 
-Start-up into a pre-biased output too slow at slow_hot (open)
+Start-up into a pre-biased output too slow at slow_hot
    From a 1.1 V pre-biased output the start-up at slow_hot took 10.38 us against 10 us (startup
-   bench with vout_start = 1.1, schematic), about 1.3 us longer than from 0 V. The soft-start rises
-   from zero while the output stands at 1.1 V, so FB is above SS for the first microsecond and the
-   error amplifier's integrator winds down; once SS passes FB it has to wind back up before the
-   duty cycle follows SS. A soft-start that starts from the level of FB, or a clamp on the
-   integrator while SS is below FB, is the fix to try; no attempt has been made yet.
+   bench with vout_start = 1.1, schematic), about 1.3 us longer than from 0 V. The soft-start rose
+   from zero while the output stood at 1.1 V, so FB was above SS for the first microsecond and the
+   error amplifier's integrator wound down; once SS passed FB it had to wind back up. With VC held
+   at 0 V, C1 also started 0.45 V away from its working voltage. Until release, SS now follows FB
+   through a switch while the VREF divider waits at VREF/2, and the error amplifier holds VC at
+   the ramp base plus a quarter of VOUT above it, so C1 charges towards its working voltage. The
+   start takes 7.88 us from 1.1 V and 6.38 us from 1.7 V at slow_hot, with no overshoot (startup,
+   schematic). In this bench the 12 ohm load pulls the 1.1 V output down to 0.82 V before
+   release, because the power stage is off until then.
+
+Start from 0 V slower than the plan's 8.5 us (open)
+   From 0 V at 150 mA the start-up takes 7.32 us at typical, 8.42 us at slow_cold and 5.82 us at
+   fast_hot, but 9.33 us at slow_hot (startup, schematic), against 9.07 us before the change. C1
+   charges through the hold divider, R2 and the FB divider, about 2.2 us at 13.4 pF, and only
+   from the moment the bias lifts the ramp base, so at release it likely holds about half of its
+   working voltage and the loop's slow pole carries the rest: the output still averages 20 mV low
+   9 us after release. When the bias turns on, the error amplifier's input pair also pulls FB and
+   SS down by up to 0.14 V through its gate capacitance, and FB was still 23 mV below VOUT/4 at
+   release in the 1.1 V run. A lower-impedance precharge of C1, with R2 cut from FB during the
+   hold, is the next step.
 
 Benches
 -------

@@ -42,13 +42,13 @@ in `signoff/pending`.
 | efficiency_light | at least 66% | not met: the stored-energy check fails at every corner (the windows give 82 to 91%) | 3.3 V | light |
 | width_advantage | at least 3 points | not met: the same check | 3.3 V | light |
 | line_step | at most 40 mV | 21.4 mV | slow_cold, 3.3 to 3.6 V | linestep |
-| startup_time | at most 10 us | 9.07 us | slow_hot | startup, sequencer in d_cosim |
+| startup_time | at most 10 us | 9.33 us | slow_hot (7.32 us at typical, 8.42 us at slow_cold, 5.82 us at fast_hot) | startup, sequencer in d_cosim |
 | startup_overshoot | at most 3% | 0% | every corner | startup |
 | powerdown_current | at most 5 uA | 0.95 uA | fast_hot, 3.6 V | powerdown |
 | control_current | at most 3 mA | 0.71 mA | typical, 3.3 V | heavy |
 | dead_time | at least 0 ns | 1.15 ns | fast_hot | deadtime |
 | dead_time_mismatch | at least 0 ns | 1.15 ns | fast_hot, 10 samples at each corner | deadtime |
-| erramp_stability | at least 45 deg | 72 deg | fast_hot | erramp |
+| erramp_stability | at least 45 deg | 71.5 deg | fast_hot | erramp |
 | loop_stability | at least 45 deg | 54.7 deg, crossover 0.67 MHz | typical (60 to 72 deg at the other corners) | loop, injection in the switching loop |
 | bias_startup | at most 2 us | 0.18 us | slow_cold | bias |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus | seqreset |
@@ -62,16 +62,23 @@ The project's own rows, from the design review:
 | ramp_gain | at most 10% | 1.9% | slow_cold |
 | pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles |
 | supply_sequencing | at most 0.5 V of gate drive | 0.29 V | typical, 4 samples |
-| startup_prebias_time | at most 10 us | 10.38 us, not met | slow_hot |
-| startup_prebias_overshoot | at most 3% | 0% | slow_hot |
-| startup_quarter_time | at most 10 us | 9.29 us | slow_hot, 50 mA |
+| startup_prebias_time | at most 10 us | 7.88 us | slow_hot, from 1.1 V |
+| startup_prebias_overshoot | at most 3% | 0% | slow_hot, from 1.1 V |
+| startup_prebias_high_time | at most 10 us | 6.38 us | slow_hot, from 1.7 V |
+| startup_prebias_high_overshoot | at most 3% | 0% | slow_hot, from 1.7 V |
+| startup_quarter_time | at most 10 us | 9.12 us | slow_hot, 50 mA |
 | startup_quarter_overshoot | at most 3% | 0% | slow_hot, 50 mA |
 | line_step_edge | at most 100 ns | 96.1 ns | slow_hot |
-| erramp_gbw | at least 40 MHz | 64.1 MHz | slow_hot |
+| erramp_gbw | at least 40 MHz | 62.4 MHz | slow_hot |
+| erramp_hold | at most 35 mV | 28.7 mV | fast_hot |
 | pwmcomp_delay | at most 3 ns | 1.95 ns | fast_hot |
 | pwmcomp_recovery | at most 4 ns | 2.41 ns | slow_hot |
 | levelshift_delay_rise, levelshift_delay_fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot |
 | segments_follow_drive | 0 cycles | 0 | Icarus |
+
+The start-up and error-amplifier rows come from runs of their benches alone for this revision
+(`signoff sim`, schematic); the other figures are from the last whole sign-off. The start from 0 V
+at slow_hot misses the plan's 8.5 us (see `doc/design_notes.rst`).
 
 The stretch rows are missed where the table above is near them: efficiency_full_stretch (85%) only
 where efficiency_full is not measured, line_step_stretch (15 mV) at slow_cold with 21.4 mV, and
@@ -139,7 +146,7 @@ one thread, its span is its CPU time under that load.
 | light | 2 x 4 us | 4 | 386 to 416 s |
 | linestep | 3.5 us | 4 | 173 to 187 s |
 | loop | 6.5 us | 4 | 350 to 381 s |
-| startup | 11 us, sequencer in d_cosim | 6 (4 corners, and the review's pre-biased and 25% starts at slow_hot) | 378 to 600 s |
+| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | 378 to 600 s at 11 us in the last whole sign-off |
 | powerdown | 3 us | 1 | 62 s |
 | sequencing | 2 x 40 us, clock held | 4 samples | 46 to 53 s |
 | pwmcycle | 4 us, modulator alone | 1 | 64 s |
