@@ -12,7 +12,7 @@ CONFIG = "benches/settle.toml"
 TABLE = ROOT / "benches" / "settled_levels.spice"
 OUT = ROOT / "build" / "settle"
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
-KINDS = ["heavy_3.3", "heavy_corner", "light_quarter", "light_full"]
+KINDS = ["heavy_3.3", "heavy_corner", "light_quarter", "light_full", "linestep"]
 LEVELS = ["vout", "cap", "il", "ss", "fb", "mid2", "mid3", "vc", "first", "tail", "trim",
           "trim_integral", "ramp", "sample", "peak", "target", "base"]
 LIGHT = ["--at", "vref_value=0.6", "--at", "load_ohms=24", "--at", "il0=0.05",
@@ -21,8 +21,9 @@ SWEEPS = {
     "heavy_3.3": ["--at", "vin=3.3"],
     "heavy_corner": ["--corner", "slow_cold,slow_hot,fast_hot"],
     "light": LIGHT,
+    "linestep": ["--at", "vin=3.3", "--at", "bulk_cap=1e-12"],
 }
-SHARES = {"heavy_3.3": 0.25, "heavy_corner": 0.25, "light": 0.5}
+SHARES = {"heavy_3.3": 0.2, "heavy_corner": 0.2, "light": 0.4, "linestep": 0.2}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 WIDTH = re.compile(r"_wsel_([0-9.]+)")
 
@@ -94,8 +95,9 @@ def write_table(levels):
         "* slow tail extrapolated out. The case is picked by the corner (temperature and vdd), VIN,",
         "* the width and the load.",
         ".param settled_corner = {temperature < 0 ? 1 : temperature < 60 ? 0 : vdd < 1.8 ? 2 : 3}",
-        ".param settled_kind = {load_ohms > 18 ? (wsel < 1 ? 2 : 3) : abs(vin-3.3) < 0.05 ? 0 : 1}",
-        ".param settled_case = {4*settled_corner + settled_kind}",
+        ".param settled_kind = {load_ohms > 18 ? (wsel < 1 ? 2 : 3) : bulk_cap < 1n ? 4 :"
+        " abs(vin-3.3) < 0.05 ? 0 : 1}",
+        ".param settled_case = {5*settled_corner + settled_kind}",
     ]
     for level in LEVELS:
         choices = []
