@@ -577,3 +577,17 @@ Line-step level after the step
    The level after the step is taken where the loop's tail is heading, from the averages over the
    last three half microseconds, so a 3 us run can tell a level that moved from one still settling.
 
+
+Mismatch samples started away from their settled state
+   In the first whole sign-off with settled starts, the heavy bench's mismatch samples at typical
+   drifted by -24 to +11 mV over their window, because each starts from the nominal levels, and
+   sample 4 read 2.03% of output error against 2%. A sample now runs 3.5 us instead of 2 us, and
+   its output level is taken where the output is heading (heading.control), from its averages at
+   2, 2.75 and 3.5 us.
+
+Line-step bench started from the heavy bench's levels
+   Without the board capacitor the VIN pin dips with every on-time, and the ratiometric ramp
+   follows it, so the line-step bench settles at another VC than the heavy bench at 3.3 V. Started
+   from the heavy bench's levels it moved by 5 to 18 mV in the 0.25 us before the step (first
+   whole sign-off with settled starts), so every run failed the 2 mV check. The line-step bench is
+   now a case of its own in the settled levels.
