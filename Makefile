@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl heavy measures settled-levels check clean layout layout-picture layout-merged
+.PHONY: all rtl heavy measures settled-levels crossed check clean layout layout-picture layout-merged
 
 all: rtl
 
@@ -50,6 +50,16 @@ heavy: rtl layout-merged
 # start levels of the steady-state benches, after a design change
 settled-levels: rtl layout-merged
 	python3 benches/settle.py
+
+# block benches at the crossed corners, outside the sign-off
+CROSSED := bias erramp ramp rampstability pwmcomp pwmcycle levelshift deadtime sequencing powerdown
+
+crossed: rtl layout-merged
+	@for bench in $(CROSSED); do \
+	  echo "crossed corners: $$bench"; \
+	  signoff sim benches/crossed.toml $$bench --samples 0 --out $(BUILD)/crossed/$$bench \
+	    --corner fast_cold,fast_low_supply,slow_rc_low,fast_rc_high; \
+	done
 
 # measurement files against known answers
 measures:
