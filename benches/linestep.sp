@@ -4,7 +4,7 @@ pelbuck line step, 3.3 V to 3.6 V in 100 ns at 150 mA
 .param load_ohms=12
 .param il0=0.15
 .param bulk_cap=1p
-.param step_time=1u
+.param step_time=1.5u
 .param step_size=0.3
 .param inject=0
 .param enabled=1
@@ -18,10 +18,10 @@ pelbuck line step, 3.3 V to 3.6 V in 100 ns at 150 mA
 set num_threads=1
 save v(vout) v(vin_pin)
 
-* settled start, step at 1 us
-tran 0.5n 3u
-let step_time = 1u
-let stop_time = 3u
+* settled start, step at 1.5 us, after the start's own transient
+tran 0.5n 3.5u
+let step_time = 1.5u
+let stop_time = 3.5u
 .include linestep.control
 .endc
 .end

@@ -19,8 +19,8 @@ pelbuck loop gain by injection, 1.8 V at 150 mA, full width
 set num_threads=1
 save v(vout) v(sense)
 
-* settled start, 0.5 us for the tones' onset, then demodulated over 4 us
-tran 0.5n 4.5u 0.5u
+* settled start, 2.5 us for the start's and the tones' onset to ring out, then 4 us demodulated
+tran 0.5n 6.5u 2.5u
 linearize v(vout) v(sense)
 
 .include loop.control

@@ -573,6 +573,13 @@ Loop window and phase scatter
    scatter of the four phases about a line in log frequency and the margin less that scatter, a row
    of its own.
 
+Loop window inside the start's ringing
+   With the window 0.5 us after a settled start, the first whole sign-off with settled starts read
+   loop gains of 0.56, 0.91, 0.54 and 0.45 at typical, no crossover, and so no margin at typical
+   and slow_cold: the start's kick rings the output filter at 339 kHz, next to the 500 kHz tone,
+   and no cubic removes it. The loop bench again settles 2.5 us before its 4 us window, and gives
+   53.8 to 72.8 deg with a scatter of 0.3 to 5.0 deg (loop, extracted stage, 60.5 deg at typical).
+
 Line-step level after the step
    The level after the step is taken where the loop's tail is heading, from the averages over the
    last three half microseconds, so a 3 us run can tell a level that moved from one still settling.
@@ -591,3 +598,29 @@ Line-step bench started from the heavy bench's levels
    from the heavy bench's levels it moved by 5 to 18 mV in the 0.25 us before the step (first
    whole sign-off with settled starts), so every run failed the 2 mV check. The line-step bench is
    now a case of its own in the settled levels.
+
+Light bench stored energy over 1% (open)
+   At 60 mW of load a millivolt of drift on the output capacitor alone is 0.9% of the energy
+   delivered in a 1 us window, so the light bench needs a start within about 3 mV of its settled
+   state, and its slow tail at 25% width has a time constant of up to 3.5 us (slow_cold). Three
+   attempts, all on the extracted stage:
+
+   1. Levels from 6 us settling runs started from the first build's fitted levels: the runs were
+      still moving 0.7 to 2.6 mV per half microsecond at their end.
+   2. Levels extrapolated from 4 us runs (the tail's decay read at 2, 3 and 4 us): the first whole
+      sign-off with settled starts gave 1.2% (typical), 7.3% (slow_cold) and 1.8% (slow_hot) at
+      25% width, and 78.3% and 72.7% at fast_hot, where the check passes.
+   3. A second extrapolated pass from those levels: 1.3%, 5.8% and 1.8% (drift 1.4, 4.8 and
+      1.5 mV). What remains is the kick of the operating point's unheld nodes at the start,
+      which excites the same slow mode in every run, so better levels alone cannot remove it.
+
+   A longer settle before the window, or start levels corrected for that kick, is the next step.
+
+Output level after a line step (open)
+   With the ramp base held, a 3.3 to 3.6 V step moves the output by 14.6 to 17.9 mV at its
+   largest (linestep, extracted stage, step 1.5 us in), against 40 mV, but 2 us after the step the
+   output still stands 9.6 mV (typical), 2.3 mV (slow_cold) and 11.0 mV (slow_hot) above its level
+   before it, where the tail's averages at 2.5, 3.0 and 3.5 us no longer fall like the loop's
+   slow pole. The first build's base rose with VIN and cancelled part of this; holding it removed
+   that cancellation (ramp notes above). A feed-forward of the PWM path's fixed delay into the
+   modulator is the fix to try.

@@ -35,7 +35,7 @@ expect = {deviation_mv = 12, level_change_mv = 1.5}
 [[case]]
 name = "level 3 mV higher after the step"
 params = {edge = 100e-9, rise = 12e-3, fall = 8e-3, first = 1, lead = 0, shift = 3e-3, tail = 0}
-expect = {deviation_mv = 999, level_change_mv = 3}
+expect = {deviation_mv = 999, excursion_mv = 12, level_change_mv = 3}
 
 [[case]]
 name = "level 3 mV lower after the step"
