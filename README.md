@@ -68,15 +68,15 @@ The project's own rows:
 | ramp_gain | at most 10% | 3.1% | slow_cold | ramp, sign-off |
 | ramp_base_shift | at most 2 mV from VIN 3.0 to 3.6 V | 0.15 mV | fast_hot | ramp, sign-off |
 | ramp_servo_stability | at most 10% overshoot | 7.8% | fast_hot | ramp, sign-off |
-| ramp_input_lag | at most 20 ns | 17.3 ns | slow_hot | rampstability, `signoff sim` |
-| ramp_converter_stability | at least 45 deg | 57.2 deg | fast_hot | rampstability, `signoff sim` |
-| ramp_base_stability | at least 45 deg | 72.0 deg | typical | rampstability, `signoff sim` |
-| startup_prebias_time, _overshoot | at most 10 us, 3% | 7.88 us, 0% | slow_hot, from 1.1 V | startup, `signoff sim`, schematic stage |
-| startup_prebias_high_time, _overshoot | at most 10 us, 3% | 6.38 us, 0% | slow_hot, from 1.7 V | startup, `signoff sim`, schematic stage |
-| startup_quarter_time, _overshoot | at most 10 us, 3% | 9.12 us, 0% | slow_hot, 50 mA | startup, `signoff sim`, schematic stage |
+| ramp_input_lag | at most 20 ns | 17.3 ns | slow_hot | rampstability, sign-off |
+| ramp_converter_stability | at least 45 deg | 57.2 deg | fast_hot | rampstability, sign-off |
+| ramp_base_stability | at least 45 deg | 72.0 deg | typical | rampstability, sign-off |
+| startup_prebias_time, _overshoot | at most 10 us, 3% | 7.64 us, 0% | slow_hot, from 1.1 V | startup, sign-off, extracted |
+| startup_prebias_high_time, _overshoot | at most 10 us, 3% | 6.48 us, 0% | slow_hot, from 1.7 V | startup, sign-off, extracted |
+| startup_quarter_time, _overshoot | at most 10 us, 3% | 9.03 us, 0% | slow_hot, 50 mA | startup, sign-off, extracted |
 | line_step_edge | at most 100 ns | 95.8 ns | slow_hot | linestep, `signoff sim`, extracted |
-| pwmcomp_delay, pwmcomp_recovery | at most 3 ns, 4 ns | 1.95 ns, 2.41 ns | fast_hot, slow_hot | pwmcomp, earlier sign-off |
-| levelshift_delay_rise, _fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot | levelshift, earlier sign-off |
+| pwmcomp_delay, pwmcomp_recovery | at most 3 ns, 4 ns | 1.95 ns, 2.41 ns | fast_hot, slow_hot | pwmcomp, sign-off |
+| levelshift_delay_rise, _fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot | levelshift, sign-off |
 | pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles | pwmcycle, sign-off |
 | supply_sequencing | at most 0.5 V of gate drive | 0.32 V | typical, 3 of 4 samples | sequencing, sign-off, extracted |
 | segments_follow_drive | 0 cycles | 0 | Icarus | seqreset |
@@ -178,7 +178,7 @@ line-step benches were lengthened after it (their times are from `signoff sim` r
 | light | 2 x 2 us | 4 | 476 to 529 s |
 | linestep | 3.5 us | 4 | 381 to 422 s at 3 us |
 | loop | 6.5 us | 4 | 729 to 810 s in `signoff sim` |
-| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | about 1,550 s |
+| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | about 1,550 s; the spec check of that sign-off took 66 minutes |
 | powerdown | 3 us | 1 | 155 s |
 | sequencing | 2 x 40 us, clock held | 4 samples | 74 to 76 s |
 | deadtime | 132 ns | 44, and 4 more for the planted fault | 24 to 38 s |
