@@ -167,10 +167,11 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs eight side by
 side. The times below were read from the run folders of the whole sign-off of this revision's
 benches on a clean clone with an empty HOME (`.ci/run`), on this machine: an 8-core Intel Xeon
-at 2.00 GHz (family 6, model 85, under KVM). That run shared the machine with up to four other
-ngspice runs, so its spans are up to 1.5 times the CPU time alone. It had not finished when these
-figures were taken, and no whole sign-off of exactly this revision was timed; the loop and
-line-step benches were lengthened after it (their times are from `signoff sim` runs).
+at 2.00 GHz (family 6, model 85, under KVM). That sign-off took 83 minutes in all: 4 minutes to
+build, 66 for the spec check of `signoff/pelbuck.toml`, 3 for its planted fault and 10 for
+`signoff/powerstage.toml`. It shared the machine with up to four other ngspice runs, so its spans
+are up to 1.5 times the CPU time alone. No whole sign-off of exactly this revision was timed: the
+loop and line-step benches were lengthened after it (their times are from `signoff sim` runs).
 
 | Bench | Simulated | Runs in `make check` | Span per run |
 |---|---|---|---|
