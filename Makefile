@@ -52,14 +52,13 @@ settled-levels: rtl layout-merged
 	python3 benches/settle.py
 
 # block benches at the crossed corners, outside the sign-off
+JOBS ?= 4
 CROSSED := bias erramp ramp rampstability pwmcomp pwmcycle levelshift deadtime sequencing powerdown
 
 crossed: rtl layout-merged
-	@for bench in $(CROSSED); do \
-	  echo "crossed corners: $$bench"; \
-	  signoff sim benches/crossed.toml $$bench --samples 0 --out $(BUILD)/crossed/$$bench \
-	    --corner fast_cold,fast_low_supply,slow_rc_low,fast_rc_high; \
-	done
+	@echo "crossed corners: $(CROSSED)"
+	signoff sim benches/crossed.toml $(CROSSED) --samples 0 --out $(BUILD)/crossed -j $(JOBS) \
+	  --corner fast_cold,fast_low_supply,slow_rc_low,fast_rc_high
 
 # measurement files against known answers
 measures:
