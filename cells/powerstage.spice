@@ -23,7 +23,7 @@ xhigh sw pgate vin well sky130_fd_pr__pfet_g5v0d10v5 w=85 l=0.5 m=50 ad=12.3 as=
 xlow sw ngate pgnd substrate sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 m=40 ad=7.25 as=7.25 pd=50.3 ps=50.3 $ 2.0 mm in 50 um fingers: 1.1 ohm, 0.27 ohm at full width
 
 * last inverter, high-side gate
-xpgup pout pdrive vin well sky130_fd_pr__pfet_g5v0d10v5 w=85 l=0.5 m=4 ad=42.5 as=42.5 pd=86 ps=86 $ 20 ohm: turns 6.5 pF off in 0.6 ns at typical, 0.8 ns at slow_hot
+xpgup pout pdrive vin well sky130_fd_pr__pfet_g5v0d10v5 w=85 l=0.5 m=5 ad=14.8 as=14.8 pd=102.3 ps=102.3 $ 16 ohm: gate edge under 1 ns at slow_hot, extracted; junctions as drawn, six 0.29 um stripes for five fingers
 xpgdown pout pdrive pgnd substrate sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 m=4 ad=24 as=24 pd=49 ps=49 $ 13 ohm: gate edge under 1 ns at slow_hot; 48 um fingers fit the low-side row
 
 * last inverter, low-side gate

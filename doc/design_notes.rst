@@ -45,8 +45,16 @@ Gate edge over 1 ns at slow_hot on the extracted stage
    VIN) measured 1.014 ns at slow_hot against the 1 ns driver requirement (deadtime, extracted;
    0.80 ns at typical). Gate bars of 3 um instead of 1.6 um and wider metal3 gate columns took
    0.6 ohm from each gate net and gave 1.010 ns. The rest lies in the poly (13.6 ohm on the PMOS
-   gate) and the extracted gate capacitance; the last inverters still need more width, which is
-   open.
+   gate) and the extracted gate capacitance; the last inverter needed more width (next entry).
+
+Gate edge of 1.01 ns at slow_hot
+   The slowest edge was the PMOS gate rising, the high side turning off: 1.010 ns at slow_hot
+   (deadtime, extracted), pulled up by the last inverter's 4 x 85 um PMOS through the 14.6 ohm
+   gate resistance. A wider pre-stage (40 to 60 um NMOS in the driver) gave only 1.009 ns, so the
+   pull-up itself sets the edge. The pull-up is now 5 x 85 um. The extra finger takes 0.79 um, and
+   everything right of it moves into the gap between the segments, so the stage keeps its size.
+   The edge is now 0.93 ns at slow_hot, 0.74 ns at typical, 0.71 ns at slow_cold and 0.79 ns at
+   fast_hot, and the least dead time 1.66, 1.13, 1.26 and 1.08 ns (deadtime, extracted).
 
 Drawn power stage
 -----------------
@@ -134,8 +142,9 @@ resistance (1.15 times at the slow corners, 0.85 at fast_hot, poly 0.87) and by 
 temperature coefficients from the parameter ``temperature``. The kit's combined models, which
 signoff simulates, give 55.6 ohm per square of poly at the high corner.
 
-Results, with the resistors above in cells/powerpath.spice in both netlists (the two schematic
-rows were run with the first gate metal, 0.6 ohm more on each gate net):
+Results, with the resistors above in cells/powerpath.spice in both netlists. The heavy rows were
+run with the earlier 4 x 85 um high-side pull-up, and the heavy schematic row also with the first
+gate metal, 0.6 ohm more on each gate net:
 
 =======================  ================  ==========  ==========  =====================
 Figure                   Bench             Corner      Netlist     Value
@@ -146,12 +155,12 @@ PMOS, full width         stageresistance   slow_hot    extracted   0.503 ohm
 NMOS, full width         stageresistance   slow_hot    extracted   0.362 ohm
 PMOS, full width         stageresistance   fast_hot    extracted   0.455 ohm
 NMOS, full width         stageresistance   fast_hot    extracted   0.335 ohm
-min_gap_ns               deadtime          typical     extracted   1.10 ns
-gate_edge_ns             deadtime          typical     extracted   0.81 ns
-min_gap_ns               deadtime          slow_hot    extracted   1.64 ns
-gate_edge_ns             deadtime          slow_hot    extracted   1.01 ns
-min_gap_ns               deadtime          typical     schematic   1.16 ns
-gate_edge_ns             deadtime          typical     schematic   0.68 ns
+min_gap_ns               deadtime          typical     extracted   1.13 ns
+gate_edge_ns             deadtime          typical     extracted   0.74 ns
+min_gap_ns               deadtime          slow_hot    extracted   1.66 ns
+gate_edge_ns             deadtime          slow_hot    extracted   0.93 ns
+min_gap_ns               deadtime          typical     schematic   1.17 ns
+gate_edge_ns             deadtime          typical     schematic   0.62 ns
 efficiency_pct           heavy             typical     extracted   88.01%
 efficiency_pct           heavy             typical     schematic   88.53%
 vout_error_pct           heavy             typical     extracted   0.22%

@@ -4,6 +4,8 @@
 # All sizes in um. One segment is drawn from x = 0 at the left of its driver column.
 
 # plan
+# A segment's last metal3 column ends 0.61 um before the next segment's first, so a wider segment
+# needs a larger pitch.
 set segment_pitch 58.0
 set segment_count 4
 set left_margin 5.0
@@ -15,40 +17,40 @@ set finger_pitch 0.79
 # columns on metal3: driver inputs, inverter outputs, switch gates
 set pdrive_column {0.0 1.0}
 set pout_column {3.3 5.3}
-set pgate_column {6.5 8.1}
-set ngate_column {47.1 49.3}
-set nout_column {51.86 53.86}
-set ndrive_column {55.6 56.6}
+set pgate_column {7.29 8.89}
+set ngate_column {47.89 50.09}
+set nout_column {52.65 54.65}
+set ndrive_column {56.39 57.39}
 
 # devices: cell, generator, width, fingers, centre x, centre y, gate column
 # Each switch is two halves with a tap column between them, so that no diffusion lies more than
 # 15 um from a tap (latch-up rules LU.2 and LU.3).
 set devices [list \
-    [list pgup     pfet_g5v0d10v5 85 4  4.325  $pmos_y $pdrive_column] \
-    [list pswitch  pfet_g5v0d10v5 85 25 17.87  $pmos_y $pgate_column] \
-    [list pswitch  pfet_g5v0d10v5 85 25 39.71  $pmos_y $pgate_column] \
-    [list ngup     pfet_g5v0d10v5 75 3  52.86  $pmos_y $ndrive_column] \
+    [list pgup     pfet_g5v0d10v5 85 5  4.72   $pmos_y $pdrive_column] \
+    [list pswitch  pfet_g5v0d10v5 85 25 18.66  $pmos_y $pgate_column] \
+    [list pswitch  pfet_g5v0d10v5 85 25 40.5   $pmos_y $pgate_column] \
+    [list ngup     pfet_g5v0d10v5 75 3  53.65  $pmos_y $ndrive_column] \
     [list pgdown   nfet_g5v0d10v5 48 4  4.325  $nmos_y $pdrive_column] \
-    [list nswitch  nfet_g5v0d10v5 50 20 19.845 $nmos_y $ngate_column] \
-    [list nswitch  nfet_g5v0d10v5 50 20 37.735 $nmos_y $ngate_column] \
-    [list ngdown   nfet_g5v0d10v5 50 2  52.86  $nmos_y $ndrive_column]]
+    [list nswitch  nfet_g5v0d10v5 50 20 20.635 $nmos_y $ngate_column] \
+    [list nswitch  nfet_g5v0d10v5 50 20 38.525 $nmos_y $ngate_column] \
+    [list ngdown   nfet_g5v0d10v5 50 2  53.65  $nmos_y $ndrive_column]]
 
 # tap columns between the devices, joined to the rings
-set tap_columns {1.4 6.65 28.49 50.33 54.79}
+set tap_columns {1.4 7.44 29.28 51.12 55.58}
 set tap_width 0.6
 
 # straps across the fingers: region centre, offsets, source net, drain pieces {net x1 x2}
 set strap_rows [list \
     [list $pmos_y {-40 -30 -20 -10 0 10 20 30 40} vin \
-        {{pout 2.4 6.25} {sw 7.65 49.93} {nout 51.33 54.39}}] \
+        {{pout 2.4 6.25} {sw 8.44 50.72} {nout 52.12 55.18}}] \
     [list $nmos_y {-20 -10 0 10 20} pgnd \
-        {{pout 2.4 6.25} {sw 8.3 46.9} {nout 51.725 53.995}}]]
+        {{pout 2.4 6.25} {sw 9.09 47.69} {nout 52.515 54.785}}]]
 set strap_half 2.0
-set source_span {2.4 54.39}
+set source_span {2.4 55.18}
 
 # vertical power stripes on metal3 and metal4
 set stripe_count 8
-set stripe_start 8.5
+set stripe_start 9.29
 set stripe_pitch 4.9
 set stripe_width 3.9
 

@@ -61,7 +61,7 @@ The project's own rows:
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
 | loop_margin_less_scatter | at least 45 deg | 49.5 deg (scatter 4.3 deg) | fast_hot | loop, `signoff sim`, extracted |
-| gate_edge | at most 1 ns | 1.01 ns, not met | slow_hot | deadtime, sign-off, extracted |
+| gate_edge | at most 1 ns | 0.93 ns | slow_hot | deadtime, `signoff sim`, extracted |
 | erramp_common_mode | at least 60 dB | 78.9 dB | fast_hot | erramp, sign-off |
 | erramp_gbw | at least 40 MHz | 62.4 MHz | slow_hot | erramp, sign-off |
 | erramp_hold | at most 35 mV | 28.7 mV | fast_hot | erramp, sign-off |
