@@ -49,13 +49,13 @@ xsink_off sink_gate release_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.
 
 * hold level, the ramp base plus a quarter of VOUT above it
 * The duty cycle that the present output needs puts VC near base + VOUT/4, so C1 charges to near its working voltage.
-* This level is base/4 below that, so DRIVE never starts wide, and its 6 uA into the base lifts the base by
-* about 35 mV during the hold only.
-xhold_top1 vout hold_top1 vss sky130_fd_pr__res_high_po w=1 l=204 $ 66.7 kohm units, 6 uA from VOUT at 1.8 V
-xhold_top2 hold_top1 hold_top2 vss sky130_fd_pr__res_high_po w=1 l=204 $ divider unit
-xhold_top3 hold_top2 hold_level vss sky130_fd_pr__res_high_po w=1 l=204 $ divider unit
-xhold_bottom hold_level hold_foot vss sky130_fd_pr__res_high_po w=1 l=204 $ bottom unit: a quarter of VOUT - base
+* This level is base/4 below that, so DRIVE never starts wide. The ramp's follower holds the base against the
+* divider's 12 uA.
+xhold_top1 vout hold_top1 vss sky130_fd_pr__res_high_po w=1 l=102 $ 33.4 kohm units: the drive's 0.6 uA off current at 105 C lifted the hold 37 mV through 50 kohm at high poly resistance
+xhold_top2 hold_top1 hold_top2 vss sky130_fd_pr__res_high_po w=1 l=102 $ divider unit
+xhold_top3 hold_top2 hold_level vss sky130_fd_pr__res_high_po w=1 l=102 $ divider unit
+xhold_bottom hold_level hold_foot vss sky130_fd_pr__res_high_po w=1 l=102 $ bottom unit: a quarter of VOUT - base
 xhold_foot hold_foot release_n base vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ opens the divider after release, which then floats at VOUT and draws nothing
-xhold_out out release_n hold_level vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ about 1.5 kohm against the divider's 50 kohm
+xhold_out out release_n hold_level vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ about 1.5 kohm against the divider's 25 kohm
 
 .ends erramp

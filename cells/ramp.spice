@@ -120,7 +120,7 @@ xservo_turn_diode servo_turn servo_turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 
 xservo_up trim servo_turn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ sources the target side's current into the trim node
 xoverrange trim target_full out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ off unless the ramp runs 0.3 V or more above its target
 xunderrange vss peak trim vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ off unless the trim sits 0.4 V or more above the held peak
-xtrim_capacitor trim_integral vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, returned to VDD as the steering pair is
+xtrim_capacitor trim_integral vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF: 1 pF rang for ten cycles (44% overshoot) at slow transistors with low R and C; returned to VDD as the steering pair is
 xtrim_step trim trim_integral vss sky130_fd_pr__res_high_po w=1 l=72 $ 23 kohm: a step of half the cycle's correction damps the fast corners
 xpreset trim disable mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ presets the trim to mid while en is low
 
