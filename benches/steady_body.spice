@@ -49,11 +49,13 @@ rload load 0 {load_ohms}
 
 * start at the settled state
 * The transient starts from an operating point in which the slow nodes are held at the levels that
-* a 6 us run of the same case reached 5 ns before a clock edge (settled_levels.spice), and the
+* a settling run of the same case reached 5 ns before a clock edge (settled_levels.spice), and the
 * clock's first edge comes 5 ns in. The inductor current is set by holding SW its DCR drop above
 * the output. Without the ramp servo held, the operating point would leave it at a rail, because
 * the ramp is not reset during it, and the base would start low, because the ramp current flows
-* into the hold on the ramp instead of to the base.
+* into the hold on the ramp instead of to the base. The dead-time block's start latch is set, as in
+* a converter that has switched before; the operating point leaves it clear, which holds the low
+* side off for the first 15 ns, and the body diode then takes about 23 mA from the coil.
 .include settled_levels.spice
 .ic v(vout)={enabled*settled_vout} v(xfilter.cap)={enabled*settled_cap} v(vin_board)={vin}
 + v(vin_pin)={vin} v(vin_source)={vin} v(sense)={enabled*settled_vout} v(vdd_board)={vdd}
@@ -65,3 +67,4 @@ rload load 0 {load_ohms}
 + v(sw)={enabled*(settled_vout+0.08*settled_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_peak}
 + v(xdut.xramp.target_full)={settled_target} v(xdut.ramp_base)={settled_base}
++ v(xdut.xpowerpath.xdeadtime.started)={enabled*vin}
