@@ -250,6 +250,13 @@ Held output lifted at fast_hot
    into the hold divider's 50 kohm. The hold level is a quarter of the base, about 40 mV, below the
    level the duty cycle needs, so VC still starts below it.
 
+Held output at the fast, hot, high-resistance crossing
+   With high poly resistance the hold divider's Thevenin resistance rises with it, and the drive's
+   off current at 105 C lifted the held output 37.2 mV above the hold level at the crossed corner
+   fast_rc_high (erramp, schematic), against the block's 35 mV. The base no longer moves with the
+   divider's current, since the ramp's follower holds it within 15 ohm, so the divider's units were
+   halved to 33.4 kohm: 21.4 mV at fast_rc_high and 17.9 mV at fast_hot, where it was 28.7 mV.
+
 PWM comparator
 --------------
 
@@ -395,6 +402,16 @@ Servo overshoot at fast_hot
    ripple within the cycle to the trim and doubled the ramp's slope change (1.3% at fast_hot). A
    200 kohm degeneration in place of 150 kohm lowers the gain instead: 7.8% at fast_hot and a slope
    change of 0.7% (ramp, schematic).
+
+Servo ringing at the crossed corners
+   At slow transistors, -40 C and low resistor and capacitor values (crossed corner slow_rc_low) a
+   30 mV kick on the 1 pF integrating capacitor rang for ten cycles and came back 43.6% past its
+   level; at fast_cold it came back 20.9% (ramp, schematic). Low poly resistance raises the
+   degenerated pair's transconductance and lowers the step resistor's damping, and the low MIM
+   capacitance raises the gain per cycle again. A 2 pF capacitor (31 x 31 um) leaves at most
+   4.6% at every corner, crossed or locked (fast_cold), and the ramp's gain error stays within
+   4.8% (fast_rc_high); the slope change within a cycle rises from 0.6 to 1.1% at typical, and the
+   start from 0 V at slow_hot is unchanged at 8.93 us (startup, extracted stage).
 
 Level shifter
 -------------
@@ -633,3 +650,60 @@ Output level after a line step (open)
    slow pole. The first build's base rose with VIN and cancelled part of this; holding it removed
    that cancellation (ramp notes above). A feed-forward of the PWM path's fixed delay into the
    modulator is the fix to try.
+
+   A run of the same deck without the step, subtracted from the run with it (typical, extracted
+   stage), shows where the rest comes from. VC moves by -13.5 mV within 0.3 us of the step and then
+   holds, and the ramp's peak follows VIN within 0.2 us while the servo's trim moves by less than
+   1 mV, so neither the modulator nor the ramp lags. The output nonetheless goes on rising for
+   1.2 us to 16.8 mV and falls back by only 4 mV in the next 0.8 us: the step excites the output
+   filter's resonance near 340 kHz, which the loop, with VC already at its new level, damps only
+   through the compensator's slow integrating path. The same subtraction shows that the run without
+   the step is not flat either: its output swings from +3.7 to -9.2 and back to +9.1 mV in its first
+   1.4 us. The line step therefore waits on a start that rings less and on more damping of the
+   filter's resonance by the loop; both remain open.
+
+Start with the low side held off
+   The dead-time block's start latch keeps the low side off until the first high-side pulse, so
+   that a restart never discharges a pre-biased output. The operating point of the steady-state
+   benches left the latch clear, and the low side stayed off for the first 15 ns of every run:
+   the switch node sat at -0.77 V on the body diode and the coil lost about 23 mA (linestep deck,
+   typical). steady_body.spice now sets the latch, as in a converter that has switched before.
+   The start's swing of the output fell only from -9.2 to -7.8 mV, so most of it comes from the
+   settled levels themselves: VC rises by 12 mV in the first two periods.
+
+Loop margin that moved with the time step
+   At fast_hot the loop bench gave 53.8 deg on one machine and 39.1 deg less scatter on another
+   (whole sign-off), and on one machine 50.5, 53.8 and 58.9 deg with time steps of 0.55, 0.5 and
+   0.45 ns, with the 500 kHz tone's gain between 1.12 and 2.15 (loop, fast_hot, extracted). The
+   start leaves the output filter ringing near 340 kHz, between the 250 kHz grid's bins, and the
+   ring's phase depends on the first cycles' edges. The loop deck now runs the same start twice,
+   without and with the tones, and demodulates the difference, so the ring cancels.
+
+Crossed corners
+---------------
+
+The block benches ran once outside the sign-off (``make crossed``, ``benches/crossed.toml``) at
+four crossings that the specification's ranges allow: fast transistors at -40 C with VDD 1.98 V
+and VIN 3.6 V (fast_cold), fast transistors at 105 C with VDD 1.62 V and VIN 3.0 V
+(fast_low_supply), slow transistors at -40 C with low resistor and capacitor values
+(slow_rc_low), and fast transistors at 105 C with high resistor and capacitor values
+(fast_rc_high). The benches were bias, erramp, ramp, rampstability, pwmcomp, pwmcycle,
+levelshift, deadtime (on the extracted stage), sequencing and powerdown, without mismatch samples.
+The locked corners stay as they are.
+
+Two rows failed in the first pass, and both blocks were mended (entries above):
+
+============================  ===============  ===============  ================
+Row                           First pass       After the mend   Worst crossing
+============================  ===============  ===============  ================
+ramp_servo_stability          43.6%, 20.9%     4.6%             fast_cold
+erramp_hold                   37.2 mV          21.4 mV          fast_rc_high
+============================  ===============  ===============  ================
+
+Every other row was met at every crossing in both passes; the worst figures of the second pass
+were gate_edge 0.89 ns (fast_low_supply), dead_time 0.85 ns (fast_cold), pwmcomp_delay 2.08 ns
+(fast_rc_high), ramp_converter_stability 53.3 deg (fast_cold), erramp_stability 70.8 deg and
+erramp_gbw 49.2 MHz (fast_low_supply), ramp_gain 2.7%, levelshift_delay_rise 0.90 ns and
+bias_startup 0.44 us (slow_rc_low), and powerdown_current 1.06 uA (fast_cold). The converter benches (heavy, light, linestep, loop, startup) were not run
+at the crossings.
+

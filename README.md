@@ -89,6 +89,16 @@ on-resistance of 0.398 ohm (PMOS) and 0.274 ohm (NMOS) at tt, 0.503 and 0.362 oh
 The planted faults are a dead-time interlock input tied to VIN (caught by dead_time, -0.74 ns at
 typical) and a missing via at a last inverter's output (caught by LVS of the drawn stage).
 
+## Crossed corners
+
+`make crossed` runs the block benches once, outside the sign-off, at four crossings of the
+specification's ranges that the locked corners leave out (`benches/crossed.toml`): fast transistors
+cold, fast transistors hot at VDD 1.62 V and VIN 3.0 V, and slow and fast transistors against the
+opposite resistor and capacitor corners. The ramp's servo rang and the error amplifier's hold level
+moved too far there in the first pass; both blocks were mended, and every block row is met at every
+crossing. The converter benches were not run there. The figures are in `doc/design_notes.rst`,
+section "Crossed corners".
+
 ## First commands
 
 You need the tools listed under Requirements. From a fresh clone:
