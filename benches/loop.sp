@@ -1,5 +1,5 @@
 pelbuck loop gain by injection, 1.8 V at 150 mA, full width
-* Four 5 mV tones at 0.5, 0.75, 1.0 and 1.25 MHz are injected in series with the output sense. Each
+* Four 10 mV tones at 0.5, 0.75, 1.0 and 1.25 MHz are injected in series with the output sense. Each
 * is demodulated on both sides of the injection over one whole period of the 250 kHz grid.
 .param vref_value=0.9
 .param load_ohms=12
@@ -7,7 +7,7 @@ pelbuck loop gain by injection, 1.8 V at 150 mA, full width
 .param bulk_cap=4.7u
 .param step_time=1
 .param step_size=0
-.param inject=5m
+.param inject=10m
 .param enabled=1
 .param wsel=3
 .include board.spice
@@ -19,9 +19,24 @@ pelbuck loop gain by injection, 1.8 V at 150 mA, full width
 set num_threads=1
 save v(vout) v(sense)
 
-* settled start, 2.5 us for the start's and the tones' onset to ring out, then 4 us demodulated
+* the same start without tones
+* Whatever the start leaves ringing in the output filter leaks into the tones' bins, and its phase
+* moves with the first cycles' edges, which changed the margin at fast_hot by up to 20 deg from one
+* time step to the next. The run without tones has the same start, so subtracting it leaves only
+* the response to the tones.
+alterparam inject=0
+reset
 tran 0.5n 6.5u 2.5u
 linearize v(vout) v(sense)
+set quiet_run = $curplot
+
+* with the tones, 2.5 us for the tones' onset to ring out, then 4 us demodulated
+alterparam inject=10m
+reset
+tran 0.5n 6.5u 2.5u
+linearize v(vout) v(sense)
+let vout = vout - {$quiet_run}.vout
+let sense = sense - {$quiet_run}.sense
 
 .include loop.control
 .endc

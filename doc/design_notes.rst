@@ -677,7 +677,12 @@ Loop margin that moved with the time step
    0.45 ns, with the 500 kHz tone's gain between 1.12 and 2.15 (loop, fast_hot, extracted). The
    start leaves the output filter ringing near 340 kHz, between the 250 kHz grid's bins, and the
    ring's phase depends on the first cycles' edges. The loop deck now runs the same start twice,
-   without and with the tones, and demodulates the difference, so the ring cancels.
+   without and with the tones, and demodulates the difference, so the ring cancels. With 5 mV tones
+   that still gave 57.4 and 43.0 deg of margin less scatter at time steps of 0.5 and 0.55 ns: the
+   two runs' own numerical error, at ngspice's default relative tolerance of 0.1% of 1.8 V, is of
+   the order of the output's response to a 5 mV tone, and a tolerance ten times tighter made each
+   run more than twice as slow. The tones are now 10 mV: 60.4 and 67.1 deg at fast_hot, 59.4 deg
+   at typical (0.55 ns), with a largest scatter of 10.6 deg (loop, extracted stage).
 
 Crossed corners
 ---------------
