@@ -134,7 +134,8 @@ sign-off on a slower machine. The revised plan was then read again against the b
      - ``startup_time``, ``startup_prebias_time`` (1.1 V), ``startup_prebias_high_time`` (1.7 V)
    * - Loop margin known only to about 10 deg, from a window inside the settling tail.
      - Serious
-     - The tail is fitted and removed; the tones' phase scatter is printed and subtracted.
+     - The tail is fitted and removed; the tones' phase scatter is printed and subtracted; the
+       tones (10 mV) are demodulated from the difference of runs without and with them.
      - ``loop_stability``, ``loop_margin_less_scatter``
    * - The ramp's V-to-I amplifier and peak servo, both feedback loops, not shown stable.
      - Minor

@@ -37,22 +37,22 @@ with their figures and reasons in `signoff/pending`; the whole table of a run is
 
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
-| regulation_typical | at most 2% | 0.06% | typical | heavy, sign-off, extracted |
-| regulation | at most 2% | 0.20% | slow_cold | heavy, sign-off, extracted |
-| regulation_mismatch | at most 2% | 0.77% | typical, sample 1 of 8 | heavy, sign-off, extracted |
-| efficiency_full | at least 78% at 3.3 V | 86.8% (stored energy 0.67%, drift 1.8 mV) | slow_hot | heavy, sign-off, extracted |
-| efficiency_full_stretch | at least 85% (stretch) | 86.8%, met | slow_hot | heavy, sign-off, extracted |
-| efficiency_light | at least 66% | not met: the stored-energy gate fails at typical, slow_cold and slow_hot; 78.3% at fast_hot | 3.3 V | light, sign-off, extracted |
+| regulation_typical | at most 2% | 0.07% | typical | heavy, sign-off, extracted |
+| regulation | at most 2% | 0.24% | fast_hot | heavy, sign-off, extracted |
+| regulation_mismatch | at most 2% | 0.97% | typical, sample 1 of 8 | heavy, sign-off, extracted |
+| efficiency_full | at least 78% at 3.3 V | 86.7% (stored energy 0.70%, drift 1.8 mV) | slow_hot | heavy, sign-off, extracted |
+| efficiency_full_stretch | at least 85% (stretch) | 86.7%, met | slow_hot | heavy, sign-off, extracted |
+| efficiency_light | at least 66% | not met: the stored-energy gate fails at typical, slow_cold and slow_hot; 78.1% at fast_hot | 3.3 V | light, sign-off, extracted |
 | width_advantage | at least 3 points | not met for the same gate; 5.6 points at fast_hot | 3.3 V | light, sign-off, extracted |
-| line_step | at most 40 mV | not met: the level 2 us after the step stands 9.6 to 11 mV off; the largest excursion is 17.9 mV | slow_hot | linestep, `signoff sim`, extracted |
-| startup_time | at most 10 us | 8.94 us (7.18 at typical) | slow_hot | startup, sign-off, extracted |
+| line_step | at most 40 mV | not met: 2 us after the step the output stands 6.2 to 16.6 mV off its level before it, against 2 mV; the largest excursion is 18.6 mV | slow_hot | linestep, sign-off, extracted |
+| startup_time | at most 10 us | 8.88 us (5.92 at the best corner) | slow_hot | startup, sign-off, extracted |
 | startup_overshoot | at most 3% | 0% | every corner | startup, sign-off, extracted |
 | powerdown_current | at most 5 uA | 0.96 uA | fast_hot, 3.6 V | powerdown, sign-off, extracted |
 | control_current | at most 3 mA | 0.72 mA | typical, 3.3 V | heavy, sign-off, extracted |
-| dead_time | at least 0 ns | 1.06 ns | fast_hot | deadtime, sign-off, extracted |
-| dead_time_mismatch | at least 0 ns | 1.05 ns | fast_hot, sample 2 of 10 | deadtime, sign-off, extracted |
+| dead_time | at least 0 ns | 1.08 ns | fast_hot | deadtime, sign-off, extracted |
+| dead_time_mismatch | at least 0 ns | 1.08 ns | fast_hot, sample 1 of 10 | deadtime, sign-off, extracted |
 | erramp_stability | at least 45 deg | 71.5 deg | fast_hot | erramp, sign-off |
-| loop_stability | at least 45 deg | 53.8 deg, crossover 0.59 MHz (60.5 deg at typical) | fast_hot | loop, `signoff sim`, extracted |
+| loop_stability | at least 45 deg | 63.3 deg, crossover 0.74 MHz (68.2 deg at fast_hot) | typical | loop, sign-off, extracted |
 | bias_startup | at most 2 us | 0.18 us | slow_cold | bias, sign-off |
 | model_agreement, sequencer_bench, sequencer_reset, flow rows | | the model, its bench and the flow are not built yet; sequencer_reset is run | | |
 
@@ -60,25 +60,25 @@ The project's own rows:
 
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
-| loop_margin_less_scatter | at least 45 deg | 49.5 deg (scatter 4.3 deg) | fast_hot | loop, `signoff sim`, extracted |
-| gate_edge | at most 1 ns | 0.93 ns | slow_hot | deadtime, `signoff sim`, extracted |
-| erramp_common_mode | at least 60 dB | 78.9 dB | fast_hot | erramp, sign-off |
+| loop_margin_less_scatter | at least 45 deg | 59.2 deg (scatter 4.1 deg) | typical | loop, sign-off, extracted |
+| gate_edge | at most 1 ns | 0.93 ns | slow_hot | deadtime, sign-off, extracted |
+| erramp_common_mode | at least 60 dB | 88.8 dB | slow_cold | erramp, sign-off |
 | erramp_gbw | at least 40 MHz | 62.4 MHz | slow_hot | erramp, sign-off |
-| erramp_hold | at most 35 mV | 28.7 mV | fast_hot | erramp, sign-off |
+| erramp_hold | at most 35 mV | 17.9 mV | fast_hot | erramp, sign-off |
 | ramp_gain | at most 10% | 3.1% | slow_cold | ramp, sign-off |
 | ramp_base_shift | at most 2 mV from VIN 3.0 to 3.6 V | 0.15 mV | fast_hot | ramp, sign-off |
-| ramp_servo_stability | at most 10% overshoot | 7.8% | fast_hot | ramp, sign-off |
-| ramp_input_lag | at most 20 ns | 17.3 ns | slow_hot | rampstability, sign-off |
+| ramp_servo_stability | at most 10% overshoot | 1.6% | slow_hot | ramp, sign-off |
+| ramp_input_lag | at most 20 ns | 17.2 ns | slow_hot | rampstability, sign-off |
 | ramp_converter_stability | at least 45 deg | 57.2 deg | fast_hot | rampstability, sign-off |
 | ramp_base_stability | at least 45 deg | 72.0 deg | typical | rampstability, sign-off |
-| startup_prebias_time, _overshoot | at most 10 us, 3% | 7.64 us, 0% | slow_hot, from 1.1 V | startup, sign-off, extracted |
-| startup_prebias_high_time, _overshoot | at most 10 us, 3% | 6.48 us, 0% | slow_hot, from 1.7 V | startup, sign-off, extracted |
-| startup_quarter_time, _overshoot | at most 10 us, 3% | 9.03 us, 0% | slow_hot, 50 mA | startup, sign-off, extracted |
-| line_step_edge | at most 100 ns | 95.8 ns | slow_hot | linestep, `signoff sim`, extracted |
+| startup_prebias_time, _overshoot | at most 10 us, 3% | 7.43 us, 0% | slow_hot, from 1.1 V | startup, sign-off, extracted |
+| startup_prebias_high_time, _overshoot | at most 10 us, 3% | 6.38 us, 0% | slow_hot, from 1.7 V | startup, sign-off, extracted |
+| startup_quarter_time, _overshoot | at most 10 us, 3% | 8.84 us, 0% | slow_hot, 50 mA | startup, sign-off, extracted |
+| line_step_edge | at most 100 ns | 95.8 ns | slow_hot | linestep, sign-off, extracted |
 | pwmcomp_delay, pwmcomp_recovery | at most 3 ns, 4 ns | 1.95 ns, 2.41 ns | fast_hot, slow_hot | pwmcomp, sign-off |
 | levelshift_delay_rise, _fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot | levelshift, sign-off |
 | pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles | pwmcycle, sign-off |
-| supply_sequencing | at most 0.5 V of gate drive | 0.32 V | typical, 3 of 4 samples | sequencing, sign-off, extracted |
+| supply_sequencing | at most 0.5 V of gate drive | 0.34 V | typical, sample 2 of 4 | sequencing, sign-off, extracted |
 | segments_follow_drive | 0 cycles | 0 | Icarus | seqreset |
 
 `signoff/powerstage.toml` signs the drawn stage off on its own, at tt, slow_hot and fast_hot: zero
@@ -133,7 +133,9 @@ corner, VIN, width and load, so they need only 2 to 4.5 us of simulated time. Th
 `benches/settled_levels.spice`, written by `make settled-levels` (`benches/settle.py`), which runs
 each case for 4 us through `benches/settle.toml` and extrapolates what is left of the loop's slow
 tail. You must run it again after any change that moves the settled state (the loop, the ramp, the
-power path), and check the benches' `drift_mv` figures afterwards. Mismatch samples of the heavy
+power path), and check the benches' `drift_mv` figures afterwards. The levels committed now were
+written before the wider high-side pull-up, the ramp servo's 2 pF capacitor and the set start latch
+(`benches/steady_body.spice`), and have not been written again since. Mismatch samples of the heavy
 bench start from the nominal levels, so they run 3.5 us and take their output level where the
 output is heading.
 
@@ -175,34 +177,33 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 ## CPU time
 
 Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs eight side by
-side. The times below were read from the run folders of the whole sign-off of this revision's
-benches on a clean clone with an empty HOME (`.ci/run`), on this machine: an 8-core Intel Xeon
-at 2.00 GHz (family 6, model 85, under KVM). That sign-off took 83 minutes in all: 4 minutes to
-build, 66 for the spec check of `signoff/pelbuck.toml`, 3 for its planted fault and 10 for
-`signoff/powerstage.toml`. It shared the machine with up to four other ngspice runs, so its spans
-are up to 1.5 times the CPU time alone. No whole sign-off of exactly this revision was timed: the
-loop and line-step benches were lengthened after it (their times are from `signoff sim` runs).
+side. The times below were read from the run folders of the whole sign-off of this revision on a
+clean clone with an empty HOME (`.ci/run`), on this machine: an 8-core Intel Xeon at 2.00 GHz
+(family 6, model 85, under KVM, one thread per core). That sign-off took 89 minutes in all: 4 to
+build, 72 for the spec check of `signoff/pelbuck.toml` with its planted fault, and 10 for
+`signoff/powerstage.toml`. A span is a run's wall time with eight runs side by side.
 
 | Bench | Simulated | Runs in `make check` | Span per run |
 |---|---|---|---|
-| heavy | 2 us (3.5 us for a mismatch sample) | 16 (4 corners, 3 more at 3.3 V, 8 mismatch samples, and typical at 3.3 V again) | 277 to 511 s |
-| light | 2 x 2 us | 4 | 476 to 529 s |
-| linestep | 3.5 us | 4 | 381 to 422 s at 3 us |
-| loop | 6.5 us | 4 | 729 to 810 s in `signoff sim` |
-| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | about 1,550 s; the spec check of that sign-off took 66 minutes |
-| powerdown | 3 us | 1 | 155 s |
-| sequencing | 2 x 40 us, clock held | 4 samples | 74 to 76 s |
-| deadtime | 132 ns | 44, and 4 more for the planted fault | 24 to 38 s |
-| ramp | six short runs of the block | 4 | 22 to 31 s |
-| rampstability, erramp, bias, pwmcomp, levelshift, pwmcycle | AC and short transients of one block | 4 each (pwmcycle 1) | under 15 s |
+| heavy | 2 us (3.5 us for a mismatch sample) | 16 (4 corners, 4 at 3.3 V, 8 mismatch samples) | 283 to 551 s |
+| light | 2 x 2 us | 4 | 523 to 604 s |
+| linestep | 3.5 us | 4 | 487 to 556 s |
+| loop | 2 x 6.5 us (without and with the tones) | 4 | 1,561 to 1,839 s |
+| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | 1,249 to 1,393 s |
+| powerdown | 3 us | 1 | 174 s |
+| sequencing | 2 x 40 us, clock held | 4 samples | 112 to 132 s |
+| deadtime | 132 ns | 44, and 4 more for the planted fault | 23 to 40 s |
+| pwmcycle | 40 cycles of the PWM path | 1 | 139 s |
+| ramp | six short runs of the block | 4 | 25 to 31 s |
+| rampstability, erramp, bias, pwmcomp, levelshift | AC and short transients of one block | 4 each | under 20 s |
 | seqreset | Icarus | 1 | under 1 s |
 
-Drawing and extracting the stage (`make layout-merged`) takes about 5 minutes, and each `signoff`
-configuration extracts it again for its match (about 3.5 minutes). Summed, the sign-off is about
-490 CPU minutes on this machine, far above the plan's 140 on the machine of the last landing;
-the start-up runs alone are about 180 of them. This is listed in `signoff/pending`. The startup
-and loop benches set `minutes = 120`, CI's own limit, and the other full-loop benches 60, each
-with its reason in `signoff/pelbuck.toml`.
+Drawing and extracting the stage (`make layout-merged`) takes about 4 minutes, and each `signoff`
+configuration extracts it again for its match (about 3.5 minutes). Summed, the spans are about
+490 CPU minutes, far above the plan's 140 on the machine of the last landing; the start-up runs
+are about 155 of them and the loop runs 112. This is listed in `signoff/pending`. The startup and
+loop benches set `minutes = 120`, CI's own limit, and the other full-loop benches 60, each with
+its reason in `signoff/pelbuck.toml`.
 
 ## Files
 
