@@ -43,7 +43,7 @@ with their figures and reasons in `signoff/pending`; the whole table of a run is
 | efficiency_full | at least 78% at 3.3 V | 86.7% (stored energy 0.70%, drift 1.8 mV) | slow_hot | heavy, sign-off, extracted |
 | efficiency_full_stretch | at least 85% (stretch) | 86.7%, met | slow_hot | heavy, sign-off, extracted |
 | efficiency_light | at least 66% | not met: the stored-energy gate fails at typical, slow_cold and slow_hot; 78.1% at fast_hot | 3.3 V | light, sign-off, extracted |
-| width_advantage | at least 3 points | not met for the same gate; 5.6 points at fast_hot | 3.3 V | light, sign-off, extracted |
+| width_advantage | at least 3 points | not met for the same gate; 5.7 points at fast_hot | 3.3 V | light, sign-off, extracted |
 | line_step | at most 40 mV | not met: 2 us after the step the output stands 6.2 to 16.6 mV off its level before it, against 2 mV; the largest excursion is 18.6 mV | slow_hot | linestep, sign-off, extracted |
 | startup_time | at most 10 us | 8.88 us (5.92 at the best corner) | slow_hot | startup, sign-off, extracted |
 | startup_overshoot | at most 3% | 0% | every corner | startup, sign-off, extracted |
@@ -202,8 +202,9 @@ Drawing and extracting the stage (`make layout-merged`) takes about 4 minutes, a
 configuration extracts it again for its match (about 3.5 minutes). Summed, the spans are about
 490 CPU minutes, far above the plan's 140 on the machine of the last landing; the start-up runs
 are about 155 of them and the loop runs 112. This is listed in `signoff/pending`. The startup and
-loop benches set `minutes = 120`, CI's own limit, and the other full-loop benches 60, each with
-its reason in `signoff/pelbuck.toml`.
+loop benches set `minutes` to 140 and 160, five times their longest runs here, and the other
+full-loop benches 60, each with its reason in `signoff/pelbuck.toml`; on a machine five times
+slower the whole sign-off would pass CI's 120 minutes before any single run reached its limit.
 
 ## Files
 
