@@ -7,7 +7,7 @@ xpnand2 pnand enable vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd
 xpnand3 pnand pon pstack pgnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ two in series at the PMOS width
 xpnand4 pstack enable pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=9 ps=9 $ gating NAND
 xpinvp pdrive pnand vin vin sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=50 as=50 pd=101 ps=101 $ taper x6 into the last inverter's 1.2 pF
-xpinvn pdrive pnand pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ taper x5
+xpinvn pdrive pnand pgnd pgnd sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=41 ps=41 $ taper x6
 
 * low-side path: ndrive = not (non and enable)
 xnnand1 nnand non vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=5 ps=5 $ gating NAND
