@@ -27,10 +27,10 @@ save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmea
 * settled start, 1 us to let the fast states settle, 20 periods of window
 let mismatch = @vmismatch[dc]
 if mismatch gt 0.5
-  tran 0.5n 3.5u
+  tran 1n 3.5u
   let stop_time = 3.5u
 else
-  tran 0.5n 2u
+  tran 1n 2u
   let stop_time = 2u
 end
 let window_periods = 20

@@ -19,7 +19,7 @@ save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmea
 + i(l.xfilter.linductor)
 
 * quarter width
-tran 0.5n 2u
+tran 1n 2u
 let stop_time = 2u
 let window_periods = 20
 .include efficiency.control
@@ -31,7 +31,7 @@ set quarter_drift = $&drift_mv
 * full width
 alterparam wsel=3
 reset
-tran 0.5n 2u
+tran 1n 2u
 let stop_time = 2u
 let window_periods = 20
 .include efficiency.control

@@ -19,7 +19,7 @@ set num_threads=1
 save v(vout) v(vin_pin)
 
 * settled start, step at 1.5 us, after the start's own transient
-tran 0.5n 3.5u
+tran 1n 3.5u
 let step_time = 1.5u
 let stop_time = 3.5u
 .include linestep.control

@@ -19,6 +19,11 @@ pelbuck loop gain by injection, 1.8 V at 150 mA, full width
 set num_threads=1
 save v(vout) v(sense)
 
+* with the tones, 2.5 us for the tones' onset to ring out, then 4 us demodulated
+tran 1n 6.5u 2.5u
+linearize v(vout) v(sense)
+set toned_run = $curplot
+
 * the same start without tones
 * Whatever the start leaves ringing in the output filter leaks into the tones' bins, and its phase
 * moves with the first cycles' edges, which changed the margin at fast_hot by up to 20 deg from one
@@ -26,17 +31,10 @@ save v(vout) v(sense)
 * the response to the tones.
 alterparam inject=0
 reset
-tran 0.5n 6.5u 2.5u
+tran 1n 6.5u 2.5u
 linearize v(vout) v(sense)
-set quiet_run = $curplot
-
-* with the tones, 2.5 us for the tones' onset to ring out, then 4 us demodulated
-alterparam inject=10m
-reset
-tran 0.5n 6.5u 2.5u
-linearize v(vout) v(sense)
-let vout = vout - {$quiet_run}.vout
-let sense = sense - {$quiet_run}.sense
+let vout = {$toned_run}.vout - vout
+let sense = {$toned_run}.sense - sense
 
 .include loop.control
 .endc

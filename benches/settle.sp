@@ -3,8 +3,10 @@ pelbuck settled levels for the steady-state benches
 * clock edge at 3 us and 4 us, the phase at which the benches start, and what is left of the
 * loop's slow tail is taken out by extrapolation: the output's averages over the five periods
 * before 2, 3 and 4 us give the tail's decay per microsecond, r, and each level is the value at
-* 4 us plus its last change times r/(1-r). Where r is not between 0.1 and 0.85 the tail is too
-* small to measure, and the slow pole of 1.8 us stands in.
+* 4 us plus its last change times r/(1-r). Where r is between 0 and 0.1 or above 0.85 the tail
+* is too small to measure, and the slow pole of 1.8 us stands in. Where r is below 0 the averages
+* turn: the output rings about its level rather than decaying towards it, and the state at 4 us
+* stands as it is (fast_hot, whose output filter rings for microseconds).
 .param vref_value=0.9
 .param load_ohms=12
 .param il0=0.15
@@ -24,8 +26,8 @@ set num_threads=1
 save v(vout) v(xfilter.cap) i(l.xfilter.linductor) v(xdut.ss) v(xdut.fb) v(xdut.xcompnet.mid2)
 + v(xdut.xcompnet.mid3) v(xdut.vc) v(xdut.xerramp.first) v(xdut.xerramp.tail) v(xdut.xramp.trim)
 + v(xdut.xramp.trim_integral) v(xdut.ramp) v(xdut.xramp.sample) v(xdut.xramp.peak)
-+ v(xdut.xramp.target_full) v(xdut.ramp_base)
-tran 0.5n 4u
++ v(xdut.xramp.target_full) v(xdut.xramp.base_drive)
+tran 1n 4u
 
 * tail's decay per microsecond
 let average2 = -999
@@ -39,10 +41,15 @@ if abs(average3 - average2) gt 1e-5
   let decay = (average4 - average3)/(average3 - average2)
 end
 if decay lt 0.1
-  let decay = 0.574
+  if decay ge 0
+    let decay = 0.574
+  end
 end
 if decay gt 0.85
   let decay = 0.574
+end
+if decay lt 0
+  let decay = 0
 end
 let gain = decay/(1 - decay)
 let late_drift_mv = 1000*(average4 - average3)
@@ -148,9 +155,9 @@ let level_target = at4 + gain*(at4 - at3)
 echo "level_target = $&level_target"
 let at3 = 999
 let at4 = 999
-meas tran at3 find v(xdut.ramp_base) at=3u
-meas tran at4 find v(xdut.ramp_base) at=4u
-let level_base = at4 + gain*(at4 - at3)
-echo "level_base = $&level_base"
+meas tran at3 find v(xdut.xramp.base_drive) at=3u
+meas tran at4 find v(xdut.xramp.base_drive) at=4u
+let level_base_drive = at4 + gain*(at4 - at3)
+echo "level_base_drive = $&level_base_drive"
 .endc
 .end

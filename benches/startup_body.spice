@@ -4,8 +4,9 @@
 
 * integration
 * Trapezoidal integration leaves a slowly decaying false current in the kit's MOS charge model,
-* so the Gear method is used.
-.options method=gear klu xtrtol=7
+* so the Gear method is used. The charge tolerance and the device bypass are those of the
+* steady-state benches (steady_body.spice gives the reason).
+.options method=gear klu xtrtol=7 chgtol=1e-15 bypass=1
 
 * input rail through 50 mohm with 4.7 uF
 vsupply vin_source 0 {vin}

@@ -4,8 +4,12 @@
 
 * integration
 * Trapezoidal integration leaves a slowly decaying false current in the kit's MOS charge model,
-* so the Gear method is used.
-.options method=gear klu
+* so the Gear method is used. The default charge tolerance of 10 fC leaves the femtofarad nodes of
+* the ramp's sampler and of the logic without step control: the pulse width then moved with the
+* time step, and the output of a 2 us heavy run ended 12 mV apart at steps of 0.5 and 1 ns. At
+* 1 fC the two agree within 0.3 mV. A device whose terminal voltages moved by less than the
+* tolerances keeps its last evaluation (bypass), which saves about a quarter of the evaluations.
+.options method=gear klu chgtol=1e-15 bypass=1
 
 * input rail through 50 mohm
 vsupply vin_source 0 pwl(0 {vin} {step_time} {vin} {step_time+100n} {vin+step_size})
@@ -52,10 +56,12 @@ rload load 0 {load_ohms}
 * a settling run of the same case reached 5 ns before a clock edge (settled_levels.spice), and the
 * clock's first edge comes 5 ns in. The inductor current is set by holding SW its DCR drop above
 * the output. Without the ramp servo held, the operating point would leave it at a rail, because
-* the ramp is not reset during it, and the base would start low, because the ramp current flows
-* into the hold on the ramp instead of to the base. The dead-time block's start latch is set, as in
-* a converter that has switched before; the operating point leaves it clear, which holds the low
-* side off for the first 15 ns, and the body diode then takes about 23 mA from the coil.
+* the ramp is not reset during it. The ramp base's follower is a loop of its own, so its sink's
+* gate is held rather than the base: holding the base left that gate at a rail, and the base rose
+* by 90 mV in the first period, which cut the first pulses by 5 ns and dipped the output by 33 mV.
+* The dead-time block's start latch is set, as in a converter that has switched before; the
+* operating point leaves it clear, which holds the low side off for the first 15 ns, and the body
+* diode then takes about 23 mA from the coil.
 .include settled_levels.spice
 .ic v(vout)={enabled*settled_vout} v(xfilter.cap)={enabled*settled_cap} v(vin_board)={vin}
 + v(vin_pin)={vin} v(vin_source)={vin} v(sense)={enabled*settled_vout} v(vdd_board)={vdd}
@@ -66,5 +72,5 @@ rload load 0 {load_ohms}
 + v(xdut.xramp.trim_integral)={settled_trim_integral}
 + v(sw)={enabled*(settled_vout+0.08*settled_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_peak}
-+ v(xdut.xramp.target_full)={settled_target} v(xdut.ramp_base)={settled_base}
++ v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base_drive)={settled_base_drive}
 + v(xdut.xpowerpath.xdeadtime.started)={enabled*vin}

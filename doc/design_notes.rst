@@ -684,6 +684,46 @@ Loop margin that moved with the time step
    run more than twice as slow. The tones are now 10 mV: 60.4 and 67.1 deg at fast_hot, 59.4 deg
    at typical (0.55 ns), with a largest scatter of 10.6 deg (loop, extracted stage).
 
+A charge tolerance that hid the sampler from the step control
+   Copies of the heavy run at typical, all from the same start, ended with output averages of
+   1.7988 V at a 0.5 ns step limit and 1.7861 V at 1 ns, 12 mV apart, and the difference grew
+   over the first 0.7 us to 21 mV while VC rose by 17 mV to make up for it: the modulator's pulse
+   width for a given VC had moved by about 1% with the step limit (heavy deck, typical, extracted
+   stage, stale settled levels). ngspice bounds each step by the truncation error of every charge,
+   but never below its charge tolerance, 10 fC by default; the ramp's peak sampler (40 and 250 fF)
+   and the logic's gates hold charges of that order, so their edges went unchecked. With a
+   tolerance of 1 fC the two step limits give 1.8018 and 1.8020 V, and with 0.1 fC 1.8020 V at
+   both; 1 fC costs about 1.4 times the points of the default. The same error may be behind the
+   loop margin and the line step's levels that moved from one time step to the next (entries
+   above). Every full-loop bench and the settling runs now use 1 fC and a 1 ns step limit, and
+   the settled levels were made again with them. Device bypass, which skips a device whose
+   voltages moved by less than the tolerances, shifts the heavy output by 1.5 mV and saves about a
+   fifth of the run time; it is used too.
+
+A start that kicked the ramp base
+   Settling runs made again from fresh levels still rose by 10 mV in their first microsecond and
+   came back with the loop's slow tail, pass after pass (settle deck, slow_cold, 150 mA). The
+   per-period record showed why: the ramp base, held at its settled 121 mV in the operating
+   point, rose to 212 mV in the first period and needed four periods to come back, and the first
+   two pulses were 27 ns long instead of 32, so the coil lost 50 mA and the output fell by 33 mV
+   before the loop caught it. The base's follower is a feedback loop; holding its output made the
+   operating point put the sink's gate at a rail. Left free, the base still rose by 20 mV at the
+   first discharge, because the operating point has no ramp dump for the sink to carry, and the
+   output fell by 5 mV. The benches now hold the sink's gate at its settled level 5 ns before a
+   clock edge instead of the base, and the settled levels carry that gate in place of the base.
+
+A loop window too short for its lowest tone
+   To halve the loop bench's cost, the tones were moved to a 500 kHz grid (0.5, 1.0, 1.5 and
+   2.0 MHz) and demodulated over 2 us after 2 us of settling. At fast_hot the three upper tones
+   agreed with the 250 kHz grid (a gain of 0.44 at 1 MHz in both), but the 500 kHz tone read a
+   gain of 0.56 at -158 deg where the 250 kHz grid reads 1.77 at -105 deg, so no crossover was
+   found (loop, fast_hot, extracted stage). Over one period of the lowest tone, the cubic that
+   takes out the settling tail shares most of its shape with that tone, and what the tail leaves
+   lands in its bin. The bench keeps the 250 kHz grid and its 4 us window. Two things from the
+   attempt stay: the window's last sample, which repeats the first one's phase, is dropped, so
+   that the tones are exactly orthogonal on the samples, and the toned run comes first, so that
+   the tone amplitude is written once.
+
 Crossed corners
 ---------------
 

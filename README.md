@@ -129,15 +129,16 @@ stage".
 ## Start levels
 
 The heavy, light, line-step and loop benches start from the converter's settled state at their own
-corner, VIN, width and load, so they need only 2 to 4.5 us of simulated time. The levels are in
+corner, VIN, width and load, so they need only 2 to 4 us of simulated time. The levels are in
 `benches/settled_levels.spice`, written by `make settled-levels` (`benches/settle.py`), which runs
 each case for 4 us through `benches/settle.toml` and extrapolates what is left of the loop's slow
 tail. You must run it again after any change that moves the settled state (the loop, the ramp, the
-power path), and check the benches' `drift_mv` figures afterwards. The levels committed now were
-written before the wider high-side pull-up, the ramp servo's 2 pF capacitor and the set start latch
-(`benches/steady_body.spice`), and have not been written again since. Mismatch samples of the heavy
-bench start from the nominal levels, so they run 3.5 us and take their output level where the
-output is heading.
+power path) or the benches' simulator options, and check the benches' `drift_mv` figures
+afterwards. The levels committed now were written with the present circuits and options; over the
+last microsecond of their settling runs the output moved by at most 0.6 mV, except at fast_hot
+without the VIN capacitor (the line-step case), where it still fell by 2.4 mV. Mismatch samples of
+the heavy bench start from the nominal levels, so they run 3.5 us and take their output level where
+the output is heading.
 
 ## Ports
 
