@@ -625,7 +625,7 @@ Line-step bench started from the heavy bench's levels
    whole sign-off with settled starts), so every run failed the 2 mV check. The line-step bench is
    now a case of its own in the settled levels.
 
-Light bench stored energy over 1% (open)
+Light bench stored energy over 1% (mended)
    At 60 mW of load a millivolt of drift on the output capacitor alone is 0.9% of the energy
    delivered in a 1 us window, so the light bench needs a start within about 3 mV of its settled
    state, and its slow tail at 25% width has a time constant of up to 3.5 us (slow_cold). Three
@@ -641,6 +641,14 @@ Light bench stored energy over 1% (open)
       which excites the same slow mode in every run, so better levels alone cannot remove it.
 
    A longer settle before the window, or start levels corrected for that kick, is the next step.
+
+   4. The kick was found (entry "A start that kicked the ramp base" below), and the charge
+      tolerance that let the pulse width move with the time step was tightened (entry "A charge
+      tolerance that hid the sampler from the step control"). With the levels written again, the
+      light bench's stored energy changed by 0.74, 0.88, 0.81 and 0.90% of the delivered energy
+      at 25% width (typical, slow_cold, slow_hot, fast_hot; drift 0.5 to 0.7 mV), and the row is
+      met: 78.2% at the worst corner, fast_hot, and 5.0 points of advantage at slow_hot (light,
+      one-corner runs, extracted stage).
 
 Output level after a line step (open)
    With the ramp base held, a 3.3 to 3.6 V step moves the output by 14.6 to 17.9 mV at its
@@ -661,6 +669,14 @@ Output level after a line step (open)
    the step is not flat either: its output swings from +3.7 to -9.2 and back to +9.1 mV in its first
    1.4 us. The line step therefore waits on a start that rings less and on more damping of the
    filter's resonance by the loop; both remain open.
+
+   With the start mended (entries "A charge tolerance that hid the sampler from the step control"
+   and "A start that kicked the ramp base"), the output moves by only 0.5 mV (typical) and 1.3 mV
+   (fast_hot) in the 0.5 us before the step, so the start is no longer the cause. The step still
+   lifts the output by 17.3 and 19.7 mV, and 2 us after it the output is still coming back, at
+   3.5 mV per half microsecond, towards a level that the tail's extrapolation puts 9.8 and 8.2 mV
+   above the level before the step (linestep, one-corner runs, extracted stage). The damping of
+   the filter's resonance by the loop is what remains.
 
 Start with the low side held off
    The dead-time block's start latch keeps the low side off until the first high-side pulse, so
@@ -683,6 +699,8 @@ Loop margin that moved with the time step
    the order of the output's response to a 5 mV tone, and a tolerance ten times tighter made each
    run more than twice as slow. The tones are now 10 mV: 60.4 and 67.1 deg at fast_hot, 59.4 deg
    at typical (0.55 ns), with a largest scatter of 10.6 deg (loop, extracted stage).
+   With the 1 fC charge tolerance (entry below) the scatter fell to 0.8 to 2.3 deg, and the margin
+   to 65.6 to 70.0 deg (loop, whole sign-off, extracted stage).
 
 A charge tolerance that hid the sampler from the step control
    Copies of the heavy run at typical, all from the same start, ended with output averages of
@@ -723,6 +741,16 @@ A loop window too short for its lowest tone
    attempt stay: the window's last sample, which repeats the first one's phase, is dropped, so
    that the tones are exactly orthogonal on the samples, and the toned run comes first, so that
    the tone amplitude is written once.
+
+Heavy run at fast_hot and 3.3 V that still drifts (open)
+   With the new options and levels, every heavy run's stored energy stays within 0.3% of the
+   delivered energy except fast_hot at 3.3 V, where it changed by 1.12% in the whole sign-off and
+   1.15% in a one-corner run with another extraction, against 1%, with 3.4 and 2.3 mV of drift
+   (heavy, extracted stage). The sign-off before had met it with 0.19%, from a start whose errors
+   happened to cancel there. The settling run of that case had moved by only 0.3 mV over its last
+   microsecond, so the start at fast_hot still kicks in a way that the other corners do not;
+   fast_hot is also where the output filter rings longest. efficiency_full stays listed with its
+   figures until that start is found.
 
 Crossed corners
 ---------------
