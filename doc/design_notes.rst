@@ -749,8 +749,13 @@ Heavy run at fast_hot and 3.3 V that still drifts (open)
    (heavy, extracted stage). The sign-off before had met it with 0.19%, from a start whose errors
    happened to cancel there. The settling run of that case had moved by only 0.3 mV over its last
    microsecond, so the start at fast_hot still kicks in a way that the other corners do not;
-   fast_hot is also where the output filter rings longest. efficiency_full stays listed with its
-   figures until that start is found.
+   fast_hot is also where the output filter rings longest. A per-period record of that run (heavy
+   deck, fast_hot, 3.3 V, first 1.5 us) shows the cause: with only the sink's gate held, the
+   operating point leaves the base at 140 mV, 55 mV below its settled 195 mV, because it has no
+   ramp discharge for the sink to carry; the base jumps to 195 mV at the first discharge, the
+   servo's trim and the held peak are thrown by 13 and 44 mV, and the output then sinks by 2 mV
+   over the window. Holding both the base and the sink's gate at their settled levels is the next
+   attempt. efficiency_full stays listed with its figures until then.
 
 Crossed corners
 ---------------
