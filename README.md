@@ -135,9 +135,12 @@ corner, VIN, width and load, so they need only 2 to 4 us of simulated time. The 
 each case for 4 us through `benches/settle.toml` and extrapolates what is left of the loop's slow
 tail. You must run it again after any change that moves the settled state (the loop, the ramp, the
 power path) or the benches' simulator options, and check the benches' `drift_mv` figures
-afterwards. The levels committed now were written with the present circuits and options; over the
-last microsecond of their settling runs the output moved by at most 0.6 mV, except at fast_hot
-without the VIN capacitor (the line-step case), where it still fell by 2.4 mV. Mismatch samples of
+afterwards. The levels committed now were written with the present circuits and options, in one
+pass from the levels before it; in that pass the settling runs held neither the ramp base nor its
+sink's gate, because the table did not yet carry the gate, so a new pass starts its runs slightly
+differently and will write slightly different levels. Over the last microsecond of those settling
+runs the output moved by at most 0.6 mV, except at fast_hot without the VIN capacitor (the
+line-step case), where it still fell by 2.4 mV. Mismatch samples of
 the heavy bench start from the nominal levels, so they run 3.5 us and take their output level where
 the output is heading.
 
@@ -203,8 +206,9 @@ A span is a run's wall time with eight runs side by side.
 | rampstability, erramp, bias, pwmcomp, levelshift | AC and short transients of one block | 4 each | under 25 s |
 | seqreset | Icarus | 1 | under 1 s |
 
-Summed, the spans are about 480 CPU minutes: 145 for the start-up runs, 111 for the loop and 110
-for the heavy runs. That is far above the plan's 140 on the machine of the last landing, and it is
+Drawing and extracting the stage (`make layout-merged`) takes about 4 minutes, and each `signoff`
+configuration extracts it again for its match (about 3.5 minutes). Summed, the spans are about 480
+CPU minutes: 145 for the start-up runs, 111 for the loop and 110 for the heavy runs. That is far above the plan's 140 on the machine of the last landing, and it is
 listed in `signoff/pending`. The full-loop benches now run with a charge tolerance of 1 fC and
 device bypass (`benches/steady_body.spice`), which cost about what the default tolerance with a
 0.5 ns step limit cost before, and give figures that no longer move with the step. The startup
