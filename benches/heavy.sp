@@ -27,8 +27,8 @@ save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmea
 * settled start, 1 us to let the fast states settle, 20 periods of window
 let mismatch = @vmismatch[dc]
 if mismatch gt 0.5
-  tran 1n 3.5u
-  let stop_time = 3.5u
+  tran 1n 2.5u
+  let stop_time = 2.5u
 else
   tran 1n 2u
   let stop_time = 2u
@@ -38,7 +38,7 @@ let window_periods = 20
 let vout_level = vout_average
 if mismatch gt 0.5
   let heading_end = stop_time
-  let heading_step = 0.75u
+  let heading_step = 0.6u
   .include heading.control
   let vout_level = heading
 end

@@ -19,22 +19,9 @@ pelbuck loop gain by injection, 1.8 V at 150 mA, full width
 set num_threads=1
 save v(vout) v(sense)
 
-* with the tones, 2.5 us for the tones' onset to ring out, then 4 us demodulated
+* 2.5 us for the tones' onset to ring out, then 4 us demodulated
 tran 1n 6.5u 2.5u
 linearize v(vout) v(sense)
-set toned_run = $curplot
-
-* the same start without tones
-* Whatever the start leaves ringing in the output filter leaks into the tones' bins, and its phase
-* moves with the first cycles' edges, which changed the margin at fast_hot by up to 20 deg from one
-* time step to the next. The run without tones has the same start, so subtracting it leaves only
-* the response to the tones.
-alterparam inject=0
-reset
-tran 1n 6.5u 2.5u
-linearize v(vout) v(sense)
-let vout = {$toned_run}.vout - vout
-let sense = {$toned_run}.sense - sense
 
 .include loop.control
 .endc

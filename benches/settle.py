@@ -14,7 +14,7 @@ OUT = ROOT / "build" / "settle"
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
 KINDS = ["heavy_3.3", "heavy_corner", "light_quarter", "light_full", "linestep"]
 LEVELS = ["vout", "cap", "il", "ss", "fb", "mid2", "mid3", "vc", "first", "tail", "trim",
-          "trim_integral", "ramp", "sample", "peak", "target", "base_drive"]
+          "trim_integral", "ramp", "sample", "peak", "target", "base", "base_drive"]
 LIGHT = ["--at", "vref_value=0.6", "--at", "load_ohms=24", "--at", "il0=0.05",
          "--at", "wsel=0,3", "--at", "vin=3.3"]
 SWEEPS = {

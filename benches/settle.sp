@@ -26,7 +26,7 @@ set num_threads=1
 save v(vout) v(xfilter.cap) i(l.xfilter.linductor) v(xdut.ss) v(xdut.fb) v(xdut.xcompnet.mid2)
 + v(xdut.xcompnet.mid3) v(xdut.vc) v(xdut.xerramp.first) v(xdut.xerramp.tail) v(xdut.xramp.trim)
 + v(xdut.xramp.trim_integral) v(xdut.ramp) v(xdut.xramp.sample) v(xdut.xramp.peak)
-+ v(xdut.xramp.target_full) v(xdut.xramp.base_drive)
++ v(xdut.xramp.target_full) v(xdut.ramp_base) v(xdut.xramp.base_drive)
 tran 1n 4u
 
 * tail's decay per microsecond
@@ -153,6 +153,12 @@ meas tran at3 find v(xdut.xramp.target_full) at=3u
 meas tran at4 find v(xdut.xramp.target_full) at=4u
 let level_target = at4 + gain*(at4 - at3)
 echo "level_target = $&level_target"
+let at3 = 999
+let at4 = 999
+meas tran at3 find v(xdut.ramp_base) at=3u
+meas tran at4 find v(xdut.ramp_base) at=4u
+let level_base = at4 + gain*(at4 - at3)
+echo "level_base = $&level_base"
 let at3 = 999
 let at4 = 999
 meas tran at3 find v(xdut.xramp.base_drive) at=3u

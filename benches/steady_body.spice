@@ -56,9 +56,10 @@ rload load 0 {load_ohms}
 * a settling run of the same case reached 5 ns before a clock edge (settled_levels.spice), and the
 * clock's first edge comes 5 ns in. The inductor current is set by holding SW its DCR drop above
 * the output. Without the ramp servo held, the operating point would leave it at a rail, because
-* the ramp is not reset during it. The ramp base's follower is a loop of its own, so its sink's
-* gate is held rather than the base: holding the base left that gate at a rail, and the base rose
-* by 90 mV in the first period, which cut the first pulses by 5 ns and dipped the output by 33 mV.
+* the ramp is not reset during it. The ramp base's follower is a loop of its own, so the base and
+* its sink's gate are both held: holding the base alone left that gate at a rail, and the base
+* rose by 90 mV in the first period; holding the gate alone left the base 55 mV low at fast_hot,
+* because the operating point has no ramp discharge for the sink to carry.
 * The dead-time block's start latch is set, as in a converter that has switched before; the
 * operating point leaves it clear, which holds the low side off for the first 15 ns, and the body
 * diode then takes about 23 mA from the coil.
@@ -72,5 +73,6 @@ rload load 0 {load_ohms}
 + v(xdut.xramp.trim_integral)={settled_trim_integral}
 + v(sw)={enabled*(settled_vout+0.08*settled_il)} v(xdut.ramp)={settled_ramp}
 + v(xdut.xramp.sample)={settled_sample} v(xdut.xramp.peak)={settled_peak}
-+ v(xdut.xramp.target_full)={settled_target} v(xdut.xramp.base_drive)={settled_base_drive}
++ v(xdut.xramp.target_full)={settled_target} v(xdut.ramp_base)={settled_base}
++ v(xdut.xramp.base_drive)={settled_base_drive}
 + v(xdut.xpowerpath.xdeadtime.started)={enabled*vin}

@@ -692,8 +692,8 @@ Loop margin that moved with the time step
    (whole sign-off), and on one machine 50.5, 53.8 and 58.9 deg with time steps of 0.55, 0.5 and
    0.45 ns, with the 500 kHz tone's gain between 1.12 and 2.15 (loop, fast_hot, extracted). The
    start leaves the output filter ringing near 340 kHz, between the 250 kHz grid's bins, and the
-   ring's phase depends on the first cycles' edges. The loop deck now runs the same start twice,
-   without and with the tones, and demodulates the difference, so the ring cancels. With 5 mV tones
+   ring's phase depends on the first cycles' edges. The loop deck then ran the same start twice,
+   without and with the tones, and demodulated the difference, so the ring cancelled. With 5 mV tones
    that still gave 57.4 and 43.0 deg of margin less scatter at time steps of 0.5 and 0.55 ns: the
    two runs' own numerical error, at ngspice's default relative tolerance of 0.1% of 1.8 V, is of
    the order of the output's response to a 5 mV tone, and a tolerance ten times tighter made each
@@ -742,7 +742,7 @@ A loop window too short for its lowest tone
    that the tones are exactly orthogonal on the samples, and the toned run comes first, so that
    the tone amplitude is written once.
 
-Heavy run at fast_hot and 3.3 V that still drifts (open)
+Heavy run at fast_hot and 3.3 V that still drifted (mended)
    With the new options and levels, every heavy run's stored energy stays within 0.3% of the
    delivered energy except fast_hot at 3.3 V, where it changed by 1.12% in the whole sign-off and
    1.15% in a one-corner run with another extraction, against 1%, with 3.4 and 2.3 mV of drift
@@ -754,8 +754,52 @@ Heavy run at fast_hot and 3.3 V that still drifts (open)
    operating point leaves the base at 140 mV, 55 mV below its settled 195 mV, because it has no
    ramp discharge for the sink to carry; the base jumps to 195 mV at the first discharge, the
    servo's trim and the held peak are thrown by 13 and 44 mV, and the output then sinks by 2 mV
-   over the window. Holding both the base and the sink's gate at their settled levels is the next
-   attempt. efficiency_full stays listed with its figures until then.
+   over the window. The benches now hold both the base and the sink's gate at their settled
+   levels, and the settling runs record the base beside the gate. With the levels written again,
+   that run's stored energy changed by 0.58% of the delivered energy with 0.3 mV of drift, and its
+   efficiency is 87.3% (heavy, fast_hot, one-corner run, extracted stage).
+
+Loop bench run once
+   The loop bench ran the same start twice, with and without the tones, so that the start's ring
+   cancelled (entry "Loop margin that moved with the time step"); that made it the second most
+   costly bench, 2 x 6.5 us per run. With the start no longer kicking the ramp base, one toned run
+   at fast_hot gave 63.9 deg of margin with 3.9 deg of scatter, against 68.5 and 2.3 deg from the
+   paired runs of the last whole sign-off (loop, fast_hot, extracted stage). The 500 kHz tone's
+   gain reads 1.57 against 1.23: what the start leaves ringing at the output filter's 338 kHz
+   resonance still leaks into that bin, and the scatter shows it. The margin less scatter, 60.0
+   deg, stays 15 deg above its row, and the run takes 791 s instead of about 1,600 s, so the bench
+   now runs once.
+
+Mismatch samples shortened
+   A mismatch sample of the heavy bench now runs 2.5 us instead of 3.5 us, and takes its level from
+   the output's averages at 1.3, 1.9 and 2.5 us. The samples whose output still moves by 10 mV
+   over the window read levels up to 9 mV from those of the 3.5 us runs (sample 3: 1.803 V
+   against 1.794 V), because a faster mode still shares the first average; the sample with the
+   largest error has a small tail and reads 0.90% in both (heavy, typical, 8 samples, extracted
+   stage), against 2%.
+
+Sign-off CPU time (open)
+   The plan allows 140 CPU minutes as measured on the first machine. To compare machines, the
+   first build's heavy bench (commit da1b7b8, schematic stage, eight 4.5 us runs side by side) was
+   run again on this one: 538 to 597 s a run, against the 203 to 243 s that the first machine's
+   README gives, so this machine is about 2.5 times slower and the budget is about 350 CPU minutes
+   here. Three attempts:
+
+   1. Settled starts and the merged extraction (entries above) shortened the full-loop runs to 2 to
+      6.5 us and kept the extracted stage at the schematic's device count.
+   2. The 1 fC charge tolerance with device bypass and a 1 ns step limit (entry "A charge
+      tolerance that hid the sampler from the step control") cost what the default tolerance with
+      a 0.5 ns limit had cost; the whole sign-off summed to about 480 CPU minutes here.
+   3. The loop bench runs once and the mismatch samples 2.5 us (entries above), which saves about
+      80 CPU minutes here.
+
+   What is left is the full-loop simulated time, about 150 us at about 2.2 CPU minutes per
+   microsecond here. A profile of the heavy run (typical, first 0.6 us, extracted stage) counts
+   557 points per clock period: 380 of them in the 12 ns around the two switching edges, where the
+   PWM edge passes the level shifter, the dead-time chain, the tapered drivers and the switches in
+   turn, and about one a nanosecond elsewhere, where the 1 ns step limit rules. The seven start-up
+   runs, 74 us of it, are bounded by the soft-start that the plan fixes (tau of 1 us, 1.32 us at
+   the slow corners).
 
 Crossed corners
 ---------------

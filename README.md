@@ -136,12 +136,11 @@ each case for 4 us through `benches/settle.toml` and extrapolates what is left o
 tail. You must run it again after any change that moves the settled state (the loop, the ramp, the
 power path) or the benches' simulator options, and check the benches' `drift_mv` figures
 afterwards. The levels committed now were written with the present circuits and options, in one
-pass from the levels before it; in that pass the settling runs held neither the ramp base nor its
-sink's gate, because the table did not yet carry the gate, so a new pass starts its runs slightly
-differently and will write slightly different levels. Over the last microsecond of those settling
-runs the output moved by at most 0.6 mV, except at fast_hot without the VIN capacitor (the
-line-step case), where it still fell by 2.4 mV. Mismatch samples of
-the heavy bench start from the nominal levels, so they run 3.5 us and take their output level where
+pass from the levels before it. The benches hold both the ramp base and its sink's gate; in that
+pass the settling runs held only the gate, because the table did not yet carry the base, so a new
+pass starts its runs slightly differently and will write slightly different levels. Over the last
+microsecond of those settling runs the output moved by at most 0.54 mV. Mismatch samples of the
+heavy bench start from the nominal levels, so they run 2.5 us and take their output level where
 the output is heading.
 
 ## Ports
