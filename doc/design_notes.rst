@@ -678,6 +678,15 @@ Output level after a line step (open)
    above the level before the step (linestep, one-corner runs, extracted stage). The damping of
    the filter's resonance by the loop is what remains.
 
+   A copy of the whole sign-off's run at typical (commit 03f423c, extracted stage) carried on to
+   7.5 us shows the whole return. Over 250 ns averages the output stands 2.5 mV below 1.8 V before
+   the step, peaks 16 mV above that 0.8 us after it, and then falls back smoothly with a time
+   constant of about 2.4 us: 8 mV above its level 2 us after the step, 4 mV after 3.5 us, and
+   within 2 mV only about 5.5 us after the step. So the output does come back to its level, and no
+   static shift is left; the extrapolation over the last microsecond reads 8.8 mV because the
+   return is not a single decay. The loop's slowest mode, about 2.4 us, is what keeps it out of
+   the 2 mV window; a faster integrating path in the compensation is the next attempt.
+
 Start with the low side held off
    The dead-time block's start latch keeps the low side off until the first high-side pulse, so
    that a restart never discharges a pre-biased output. The operating point of the steady-state
@@ -742,7 +751,7 @@ A loop window too short for its lowest tone
    that the tones are exactly orthogonal on the samples, and the toned run comes first, so that
    the tone amplitude is written once.
 
-Heavy run at fast_hot and 3.3 V that still drifted (mended)
+Heavy run at fast_hot and 3.3 V that still drifts (open)
    With the new options and levels, every heavy run's stored energy stays within 0.3% of the
    delivered energy except fast_hot at 3.3 V, where it changed by 1.12% in the whole sign-off and
    1.15% in a one-corner run with another extraction, against 1%, with 3.4 and 2.3 mV of drift
@@ -757,7 +766,21 @@ Heavy run at fast_hot and 3.3 V that still drifted (mended)
    over the window. The benches now hold both the base and the sink's gate at their settled
    levels, and the settling runs record the base beside the gate. With the levels written again,
    that run's stored energy changed by 0.58% of the delivered energy with 0.3 mV of drift, and its
-   efficiency is 87.3% (heavy, fast_hot, one-corner run, extracted stage).
+   efficiency is 87.3% (heavy, fast_hot, one-corner run, extracted stage). In the whole sign-off
+   that followed, with another extraction of the same drawing, the same case changed by 1.31% with
+   3.6 mV of drift, and the row failed again; the other seven heavy runs stayed within 0.3% and
+   0.9 mV, and the light bench's within 0.34% (heavy and light, whole sign-off of commit 03f423c,
+   extracted stage). The two runs differ only in the order of the extracted capacitors, and their
+   outputs part by 1.5 mV within the first microsecond. So the start at fast_hot now lies within
+   the simulator's noise of its settled state, and what moves the output over the window is
+   likely a mode that the loop damps weakly there: the output filter's 338 kHz resonance, close to
+   the type-III network's two zeros (0.18 and 0.28 MHz), which the loop gain's phase does not show
+   but a disturbance excites. The line step's slow return (entry "Output level after a line step")
+   looks alike. A copy of that sign-off's run carried on to 6 us shows it: over 250 ns averages
+   the output wanders between -1.4 and -5.5 mV from 1.8 V with a period of about 2.7 us and does
+   not die away (heavy deck, fast_hot, 3.3 V, extracted stage). A 1 us window then sees anything
+   from 0.3 to 3.6 mV of drift, depending on where it falls. Damping that mode in the loop is the
+   next attempt; efficiency_full stays listed with this figure.
 
 Loop bench run once
    The loop bench ran the same start twice, with and without the tones, so that the start's ring
@@ -791,10 +814,12 @@ Sign-off CPU time (open)
       tolerance that hid the sampler from the step control") cost what the default tolerance with
       a 0.5 ns limit had cost; the whole sign-off summed to about 480 CPU minutes here.
    3. The loop bench runs once and the mismatch samples 2.5 us (entries above), which saves about
-      80 CPU minutes here.
+      80 CPU minutes here: the whole sign-off of commit 03f423c summed to 384 CPU minutes of
+      simulation spans, about 410 with the layout checks, the extractions and the build, which is
+      about 165 minutes of the first machine.
 
-   What is left is the full-loop simulated time, about 150 us at about 2.2 CPU minutes per
-   microsecond here. A profile of the heavy run (typical, first 0.6 us, extracted stage) counts
+   What is left is the full-loop simulated time, 166 us at about 2.1 CPU minutes per microsecond
+   here. A profile of the heavy run (typical, first 0.6 us, extracted stage) counts
    557 points per clock period: 380 of them in the 12 ns around the two switching edges, where the
    PWM edge passes the level shifter, the dead-time chain, the tapered drivers and the switches in
    turn, and about one a nanosecond elsewhere, where the 1 ns step limit rules. The seven start-up

@@ -27,9 +27,8 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
 ## Results
 
 Figures below come from the whole sign-off of this revision's benches and circuits on a clean
-clone (`.ci/run` on commit 522480c, extracted power stage), which differs from this revision only in
-the pending list and the documents, where that run had reached them, and otherwise from `signoff sim` runs of
-one bench at its corners; the column "Run" names which. "Extracted" means the merged extraction of
+clone (`.ci/run` on commit 03f423c, extracted power stage), which differs from this revision only in
+the pending list and the documents; the column "Run" names the bench. "Extracted" means the merged extraction of
 the drawn stage with the computed strap and gate resistance; the other blocks are schematics.
 Each row runs at the four corners of the locked table (typical, slow_cold, slow_hot, fast_hot)
 unless it names fewer, and the worst figure is given with where it occurs. Rows not met are listed
@@ -38,22 +37,22 @@ with their figures and reasons in `signoff/pending`; the whole table of a run is
 
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
-| regulation_typical | at most 2% | 0.18% | typical | heavy, sign-off, extracted |
-| regulation | at most 2% | 0.23% | fast_hot | heavy, sign-off, extracted |
-| regulation_mismatch | at most 2% | 0.88% | typical, sample 1 of 8 | heavy, sign-off, extracted |
-| efficiency_full | at least 78% at 3.3 V | not met at fast_hot: the stored energy changed by 1.12% over the window (drift 3.4 mV), against 1%; 86.9% at slow_hot (stored energy 0.26%, drift 0.6 mV) is the worst of the other corners | fast_hot | heavy, sign-off, extracted |
+| regulation_typical | at most 2% | 0.15% | typical | heavy, sign-off, extracted |
+| regulation | at most 2% | 0.18% | fast_hot | heavy, sign-off, extracted |
+| regulation_mismatch | at most 2% | 0.93% | typical, sample 1 of 8 | heavy, sign-off, extracted |
+| efficiency_full | at least 78% at 3.3 V | not met at fast_hot: the stored energy changed by 1.31% over the window (drift 3.6 mV), against 1%, as the output wanders there by about 2 mV either way; 86.9% at slow_hot (stored energy 0.08%, drift 0.2 mV) is the worst of the other corners | fast_hot | heavy, sign-off, extracted |
 | efficiency_full_stretch | at least 85% (stretch) | not met at fast_hot for the same gate; 86.9% at slow_hot | fast_hot | heavy, sign-off, extracted |
-| efficiency_light | at least 66% | 78.2% (stored energy 0.23%) | fast_hot, 3.3 V | light, sign-off, extracted |
-| width_advantage | at least 3 points | 4.9 points (78.5% against 73.6%) | slow_hot, 3.3 V | light, sign-off, extracted |
-| line_step | at most 40 mV | not met: 2 us after the step the output is heading to a level 3.5 to 12.3 mV off its level before it, against 2 mV; the largest excursion is 23.6 mV | slow_hot, fast_hot | linestep, sign-off, extracted |
-| startup_time | at most 10 us | 8.68 us (6.02 at the best corner) | slow_hot | startup, sign-off, extracted |
+| efficiency_light | at least 66% | 78.1% (stored energy 0.42%) | fast_hot, 3.3 V | light, sign-off, extracted |
+| width_advantage | at least 3 points | 4.8 points (78.4% against 73.5%) | slow_hot, 3.3 V | light, sign-off, extracted |
+| line_step | at most 40 mV | not met: 2 us after the step the output is still returning with the loop's slowest mode (about 2.4 us), 2.5 to 12.9 mV off its level before it by the extrapolation, against 2 mV; the largest excursion is 23.6 mV | slow_hot, fast_hot | linestep, sign-off, extracted |
+| startup_time | at most 10 us | 8.72 us (6.01 at the best corner) | slow_hot | startup, sign-off, extracted |
 | startup_overshoot | at most 3% | 0% | every corner | startup, sign-off, extracted |
 | powerdown_current | at most 5 uA | 0.96 uA | fast_hot, 3.6 V | powerdown, sign-off, extracted |
 | control_current | at most 3 mA | 0.72 mA | typical, 3.3 V | heavy, sign-off, extracted |
 | dead_time | at least 0 ns | 1.08 ns | fast_hot | deadtime, sign-off, extracted |
 | dead_time_mismatch | at least 0 ns | 1.08 ns | fast_hot, sample 1 of 10 | deadtime, sign-off, extracted |
 | erramp_stability | at least 45 deg | 71.5 deg | fast_hot | erramp, sign-off |
-| loop_stability | at least 45 deg | 65.6 deg, crossover 0.82 MHz (67.1 deg at typical, 0.71 MHz) | slow_cold | loop, sign-off, extracted |
+| loop_stability | at least 45 deg | 63.0 deg, crossover 0.61 MHz (67.1 deg at typical, 0.72 MHz) | fast_hot | loop, sign-off, extracted |
 | bias_startup | at most 2 us | 0.18 us | slow_cold | bias, sign-off |
 | model_agreement, sequencer_bench, sequencer_reset, flow rows | | the model, its bench and the flow are not built yet; sequencer_reset is run | | |
 
@@ -61,7 +60,7 @@ The project's own rows:
 
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
-| loop_margin_less_scatter | at least 45 deg | 64.4 deg (scatter 1.2 deg; at most 2.3 deg, fast_hot) | slow_cold | loop, sign-off, extracted |
+| loop_margin_less_scatter | at least 45 deg | 61.1 deg (scatter 1.9 deg, the largest) | fast_hot | loop, sign-off, extracted |
 | gate_edge | at most 1 ns | 0.93 ns | slow_hot | deadtime, sign-off, extracted |
 | erramp_common_mode | at least 60 dB | 88.8 dB | slow_cold | erramp, sign-off |
 | erramp_gbw | at least 40 MHz | 62.4 MHz | slow_hot | erramp, sign-off |
@@ -182,38 +181,35 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 
 Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs eight side by
 side. The times below were read from the run folders of a whole sign-off on a clean clone with an
-empty HOME (`.ci/run`, commit 522480c, whose benches and circuits are this revision's), on this
+empty HOME (`.ci/run`, commit 03f423c, whose benches and circuits are this revision's), on this
 machine: an 8-core Intel Xeon at 2.00 GHz (family 6, model 85, under KVM, one thread per core).
-The whole `.ci/run` took 83 minutes: about 4 to build the RTL and the extracted stage, 68 for
-the spec check of `signoff/pelbuck.toml` and 2 for its planted fault, and 9 for
-`signoff/powerstage.toml`. That run ended with pelbuck's SIGNOFF FAIL, because efficiency_full
-failed at fast_hot and was not yet listed in `signoff/pending`; powerstage ended with SIGNOFF PASS.
-A span is a run's wall time with eight runs side by side.
+The whole `.ci/run` took 74 minutes, of which the spec check of `signoff/pelbuck.toml` took 61
+and its planted fault 2; the rest went to the build and to `signoff/powerstage.toml`. That run ended with pelbuck's SIGNOFF FAIL, because
+efficiency_full failed at fast_hot after it had left `signoff/pending`; it is listed again, and
+powerstage ended with SIGNOFF PASS. A span is a run's wall time with eight runs side by side.
 
 | Bench | Simulated | Runs in `make check` | Span per run |
 |---|---|---|---|
-| heavy | 2 us (3.5 us for a mismatch sample) | 16 (4 corners, 4 at 3.3 V, 8 mismatch samples) | 261 to 577 s |
-| light | 2 x 2 us | 4 | 510 to 602 s |
-| linestep | 3.5 us | 4 | 481 to 579 s |
-| loop | 2 x 6.5 us (with and without the tones) | 4 | 1,575 to 1,758 s |
-| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | 1,105 to 1,376 s |
-| powerdown | 3 us | 1 | 132 s |
-| sequencing | 2 x 40 us, clock held | 4 samples | 119 to 140 s |
-| deadtime | 132 ns | 44, and 4 more for the planted fault | 23 to 38 s |
-| pwmcycle | 40 cycles of the PWM path | 1 | 122 s |
-| ramp | six short runs of the block | 4 | 23 to 28 s |
-| rampstability, erramp, bias, pwmcomp, levelshift | AC and short transients of one block | 4 each | under 25 s |
+| heavy | 2 us (2.5 us for a mismatch sample) | 16 (4 corners, 4 at 3.3 V, 8 mismatch samples) | 250 to 367 s |
+| light | 2 x 2 us | 4 | 431 to 550 s |
+| linestep | 3.5 us | 4 | 445 to 489 s |
+| loop | 6.5 us | 4 | 807 to 903 s |
+| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | 1,115 to 1,345 s |
+| powerdown | 3 us | 1 | 121 s |
+| sequencing | 2 x 40 us, clock held | 4 samples | 121 to 129 s |
+| deadtime | 132 ns | 44, and 4 more for the planted fault | 21 to 35 s |
+| pwmcycle | 40 cycles of the PWM path | 1 | 130 s |
+| ramp | six short runs of the block | 4 | 27 to 29 s |
+| rampstability, erramp, bias, pwmcomp, levelshift | AC and short transients of one block | 4 each | under 16 s |
 | seqreset | Icarus | 1 | under 1 s |
 
-Drawing and extracting the stage (`make layout-merged`) takes about 4 minutes, and each `signoff`
-configuration extracts it again for its match (about 3.5 minutes). Summed, the spans are about 480
-CPU minutes: 145 for the start-up runs, 111 for the loop and 110 for the heavy runs. That is far above the plan's 140 on the machine of the last landing, and it is
-listed in `signoff/pending`. The full-loop benches now run with a charge tolerance of 1 fC and
-device bypass (`benches/steady_body.spice`), which cost about what the default tolerance with a
-0.5 ns step limit cost before, and give figures that no longer move with the step. The startup
-and loop benches set `minutes` to 140 and 160, five times their longest runs here, and the other
-full-loop benches 60, each with its reason in `signoff/pelbuck.toml`; on a machine five times
-slower the whole sign-off would pass CI's 120 minutes before any single run reached its limit.
+Summed, the spans are 384 CPU minutes: 141 for the start-up runs, 86 for the heavy runs and 57
+for the loop. With the layout checks, the two extractions of the stage and the build, the whole
+sign-off uses about 410 CPU minutes here. The plan allows 140 on the first machine; the first
+build's heavy bench, run again here, took 2.5 times as long as it had there, so this is about 165
+minutes of that machine, and it stays listed in `signoff/pending` (design notes, "Sign-off CPU
+time"). The startup bench sets `minutes` to 140, the loop 80 and the other full-loop benches 60,
+each at least five times its longest run here, with its reason in `signoff/pelbuck.toml`.
 
 ## Files
 
