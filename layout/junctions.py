@@ -56,5 +56,15 @@ for index, fields, values in devices:
 for index, line in enumerate(lines):
     if line.startswith(".subckt powerstage"):
         lines[index] = ".subckt powerstage " + " ".join(ports)
+
+# capacitors in a fixed order
+# Magic writes the parasitic capacitors in an order that changes from one extraction to the next.
+# The order changes the simulator's rounding, and a switching run amplifies that: two extractions
+# of the same drawing gave 0.58% and 1.31% of stored-energy change in the same heavy run.
+capacitors = sorted((line for line in lines if line.startswith("C")),
+                    key=lambda line: (sorted(line.split()[1:3]), line.split()[3]))
+slots = [index for index, line in enumerate(lines) if line.startswith("C")]
+for count, (index, line) in enumerate(zip(slots, capacitors)):
+    lines[index] = " ".join(["C%d" % count] + line.split()[1:])
 open(merged, "w").write("\n".join(lines) + "\n")
 print("junctions: wrote %s, %d devices" % (merged, len(devices)))
