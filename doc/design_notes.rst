@@ -769,7 +769,7 @@ Heavy run at fast_hot and 3.3 V that still drifts (open)
    efficiency is 87.3% (heavy, fast_hot, one-corner run, extracted stage). In the whole sign-off
    that followed, with another extraction of the same drawing, the same case changed by 1.31% with
    3.6 mV of drift, and the row failed again; the other seven heavy runs stayed within 0.3% and
-   0.9 mV, and the light bench's within 0.34% (heavy and light, whole sign-off of commit 03f423c,
+   0.9 mV, and the light bench's within 0.42% (heavy and light, whole sign-off of commit 03f423c,
    extracted stage). The two runs differ only in the order of the extracted capacitors, and their
    outputs part by 1.5 mV within the first microsecond. So the start at fast_hot now lies within
    the simulator's noise of its settled state, and what moves the output over the window is
@@ -788,7 +788,8 @@ Heavy run at fast_hot and 3.3 V that still drifts (open)
 Results that moved with the extraction's capacitor order
    Two extractions of the same drawing gave the same heavy case at fast_hot and 3.3 V 0.58% and
    1.31% of stored-energy change, one inside and one outside the row's 1% (heavy, one-corner run
-   and whole sign-off of commit 03f423c, extracted stage), and a third whole sign-off gave 0.35%.
+   and whole sign-off of commit 03f423c, extracted stage), and a third, in a whole sign-off
+   stopped early, gave 0.35%.
    The netlists differed in nothing but the order of their 224 parasitic capacitors, which Magic
    writes differently from run to run. The order changes the simulator's rounding, and a switching
    run with a weakly damped mode (entry "Heavy run at fast_hot and 3.3 V that still drifts") turns
@@ -813,8 +814,8 @@ Mismatch samples shortened
    the output's averages at 1.3, 1.9 and 2.5 us. The samples whose output still moves by 10 mV
    over the window read levels up to 9 mV from those of the 3.5 us runs (sample 3: 1.803 V
    against 1.794 V), because a faster mode still shares the first average; the sample with the
-   largest error has a small tail and reads 0.90% in both (heavy, typical, 8 samples, extracted
-   stage), against 2%.
+   largest error has a small tail and reads 0.88% in the 3.5 us run and 0.90% in the 2.5 us run
+   (heavy, typical, 8 samples, extracted stage), against 2%.
 
 Sign-off CPU time (open)
    The plan allows 140 CPU minutes as measured on the first machine. To compare machines, the
