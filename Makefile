@@ -5,7 +5,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl heavy measures settled-levels crossed check clean layout layout-picture layout-merged
+.PHONY: all rtl heavy measures settled-levels spread crossed check clean layout layout-picture layout-merged
 
 all: rtl
 
@@ -51,6 +51,10 @@ heavy: rtl layout-merged
 settled-levels: rtl layout-merged
 	python3 benches/settle.py
 
+# spread of the full-loop figures under small changes of the netlist and step, outside CI
+spread: rtl layout-merged
+	python3 benches/spread.py
+
 # block benches at the crossed corners, outside the sign-off
 JOBS ?= 4
 CROSSED := bias erramp ramp rampstability pwmcomp pwmcycle levelshift deadtime sequencing powerdown
@@ -60,9 +64,10 @@ crossed: rtl layout-merged
 	signoff sim benches/crossed.toml $(CROSSED) --samples 0 --out $(BUILD)/crossed -j $(JOBS) \
 	  --corner fast_cold,fast_low_supply,slow_rc_low,fast_rc_high
 
-# measurement files against known answers
+# measurement files and scripts against known answers
 measures:
 	python3 tests/run_measures.py
+	python3 tests/run_scripts.py
 
 # measurement tests, then the whole sign-off on every configuration
 check: rtl measures layout-merged

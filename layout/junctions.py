@@ -1,70 +1,147 @@
-"""Pelbuck merged extraction: schematic port order and junctions per finger."""
+"""Pelbuck merged extraction in canonical form"""
 
 # Magic gives a merged device the whole junction area of its nets, and ngspice multiplies it by m
 # once more. Each net's area and perimeter are shared here among the devices on it, in proportion
 # to their width times m, and written per finger.
 
+# Two extractions of one drawing differ in the order of their lines, the terminal order of about
+# a hundred capacitors and the seventh digit of a few capacitances, and a switching run turned
+# that into a millivolt of output drift. Every element line is therefore written in one form:
+# capacitor terminals in order, values rounded to DIGITS significant digits, elements sorted and
+# numbered in that order.
+
+import argparse
 import re
 import sys
 from collections import defaultdict
 
-raw, schematic, merged = sys.argv[1:4]
+DIGITS = 4
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
-# schematic port order
-text = open(schematic).read().replace("\n+", " ")
-ports = re.search(r"^\.subckt powerstage (.*)$", text, re.M).group(1).split()
 
-lines = open(raw).read().splitlines()
-devices = []
-for number, line in enumerate(lines):
-    if line.startswith("X"):
+def fail(message):
+    sys.exit(f"junctions: {message}")
+
+
+def number(value, where):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnumk]?)", value)
+    if not match:
+        fail(f"{where}: {value!r} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1)
+
+
+def rounded(value, digits):
+    return float(f"{value:.{digits - 1}e}")
+
+
+def femtofarads(value, digits):
+    return f"{rounded(value, digits) * 1e15:.{digits}g}f"
+
+
+def read_lines(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    return text.replace("\n+", " ").splitlines()
+
+
+def schematic_ports(path):
+    for line in read_lines(path):
+        if line.startswith(".subckt powerstage "):
+            return line.split()[2:]
+    fail(f"{path} has no .subckt powerstage")
+
+
+def parse(raw):
+    header, devices, capacitors = [], [], []
+    inside = False
+    for line in read_lines(raw):
         fields = line.split()
-        values = dict(field.split("=") for field in fields[6:])
-        devices.append((number, fields, values))
+        where = f"{raw}: {line[:40]!r}"
+        if line.startswith(".subckt powerstage"):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+            continue
+        elif inside and line.startswith("X"):
+            if len(fields) < 7 or any("=" not in field for field in fields[6:]):
+                fail(f"{where}: a device needs four nets, a model and name=value parameters")
+            values = dict(field.split("=", 1) for field in fields[6:])
+            for key in ("w", "ad", "pd", "as", "ps"):
+                if key not in values:
+                    fail(f"{where}: no {key}")
+            devices.append((fields[1:6], values))
+            continue
+        elif inside and line.startswith("C"):
+            if len(fields) != 4:
+                fail(f"{where}: a capacitor needs two nets and a value")
+            capacitors.append((sorted(fields[1:3]), number(fields[3], where)))
+            continue
+        elif inside and line.strip() and not line.startswith("*"):
+            fail(f"{where}: an element of a kind not expected in a capacitance-only extraction")
+        if not inside:
+            header.append(line)
+    if not devices:
+        fail(f"{raw} holds no devices in .subckt powerstage")
+    return header, devices, capacitors
 
-def number(value):
-    scale = {"k": 1e3, "m": 1e-3, "u": 1e-6}
-    if value[-1] in scale:
-        return float(value[:-1]) * scale[value[-1]]
-    return float(value)
 
-# totals per net
-area = defaultdict(float)
-perimeter = defaultdict(float)
-weight = defaultdict(float)
-for _, fields, values in devices:
-    drain, source = fields[1], fields[3]
-    size = number(values["w"]) * number(values.get("M", "1"))
-    area[drain] += number(values["ad"])
-    perimeter[drain] += number(values["pd"])
-    area[source] += number(values["as"])
-    perimeter[source] += number(values["ps"])
-    weight[drain] += size
-    weight[source] += size
+def share_junctions(devices, digits):
+    area = defaultdict(float)
+    perimeter = defaultdict(float)
+    weight = defaultdict(float)
+    for nets, values in sorted(devices, key=lambda device: str(device)):
+        drain, source = nets[0], nets[2]
+        size = number(values["w"], "w") * number(values.get("M", "1"), "M")
+        area[drain] += number(values["ad"], "ad")
+        perimeter[drain] += number(values["pd"], "pd")
+        area[source] += number(values["as"], "as")
+        perimeter[source] += number(values["ps"], "ps")
+        weight[drain] += size
+        weight[source] += size
 
-# shares per finger
-for index, fields, values in devices:
-    drain, source = fields[1], fields[3]
-    count = number(values.get("M", "1"))
-    share = number(values["w"]) * count
-    values["ad"] = "%.4g" % (area[drain] * share / weight[drain] / count)
-    values["pd"] = "%.4g" % (perimeter[drain] * share / weight[drain] / count)
-    values["as"] = "%.4g" % (area[source] * share / weight[source] / count)
-    values["ps"] = "%.4g" % (perimeter[source] * share / weight[source] / count)
-    lines[index] = " ".join(fields[:6] + ["%s=%s" % item for item in values.items()])
+    lines = []
+    for nets, values in devices:
+        drain, source = nets[0], nets[2]
+        count = number(values.get("M", "1"), "M")
+        share = number(values["w"], "w") * count
+        values = dict(values)
+        for key, table, net in (("ad", area, drain), ("pd", perimeter, drain),
+                                ("as", area, source), ("ps", perimeter, source)):
+            values[key] = f"{rounded(table[net] * share / weight[net] / count, digits):.{digits}g}"
+        lines.append(" ".join(nets + [f"{key}={values[key]}" for key in sorted(values)]))
+    return sorted(lines)
 
-for index, line in enumerate(lines):
-    if line.startswith(".subckt powerstage"):
-        lines[index] = ".subckt powerstage " + " ".join(ports)
 
-# capacitors in a fixed order
-# Magic writes the parasitic capacitors in an order that changes from one extraction to the next.
-# The order changes the simulator's rounding, and a switching run amplifies that: two extractions
-# of the same drawing gave 0.58% and 1.31% of stored-energy change in the same heavy run.
-capacitors = sorted((line for line in lines if line.startswith("C")),
-                    key=lambda line: (sorted(line.split()[1:3]), line.split()[3]))
-slots = [index for index, line in enumerate(lines) if line.startswith("C")]
-for count, (index, line) in enumerate(zip(slots, capacitors)):
-    lines[index] = " ".join(["C%d" % count] + line.split()[1:])
-open(merged, "w").write("\n".join(lines) + "\n")
-print("junctions: wrote %s, %d devices" % (merged, len(devices)))
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", help="Magic's merged netlist")
+    parser.add_argument("schematic", help="cells/powerstage.spice, for the port order")
+    parser.add_argument("merged", help="the canonical netlist to write")
+    parser.add_argument("--digits", type=int, default=DIGITS,
+                        help=f"significant digits of every parasitic value (default {DIGITS})")
+    args = parser.parse_args()
+    if not 2 <= args.digits <= 8:
+        fail("--digits must be from 2 to 8")
+
+    ports = schematic_ports(args.schematic)
+    header, devices, capacitors = parse(args.raw)
+
+    # elements in one form and order
+    lines = [line for line in header if not line.startswith(".subckt") and line.strip()]
+    lines.append(".subckt powerstage " + " ".join(ports))
+    for index, line in enumerate(share_junctions(devices, args.digits)):
+        lines.append(f"X{index} {line}")
+    written = sorted((nets, rounded(value, args.digits)) for nets, value in capacitors)
+    for index, (nets, value) in enumerate(written):
+        lines.append(f"C{index} {nets[0]} {nets[1]} {femtofarads(value, args.digits)}")
+    lines.append(".ends")
+    with open(args.merged, "w") as output:
+        output.write("\n".join(lines) + "\n")
+    print(f"junctions: wrote {args.merged}, {len(devices)} devices, {len(capacitors)} capacitors, "
+          f"{args.digits} significant digits", flush=True)
+
+
+if __name__ == "__main__":
+    main()
