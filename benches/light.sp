@@ -19,6 +19,7 @@ save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmea
 + i(l.xfilter.linductor)
 
 * quarter width
+.include accurate.control
 tran 1n 2u
 let stop_time = 2u
 let window_periods = 20
@@ -31,6 +32,7 @@ set quarter_drift = $&drift_mv
 * full width
 alterparam wsel=3
 reset
+.include accurate.control
 tran 1n 2u
 let stop_time = 2u
 let window_periods = 20
@@ -52,5 +54,11 @@ echo "stored_change_quarter_pct = $quarter_stored"
 echo "stored_change_full_pct = $&stored_change_pct"
 echo "drift_quarter_mv = $quarter_drift"
 echo "drift_full_mv = $&drift_mv"
+
+* largest drift of the two windows
+let quarter_drift_mv = $quarter_drift
+let full_drift_mv = drift_mv
+.include largest.control
+echo "drift_largest_mv = $&drift_largest_mv"
 .endc
 .end

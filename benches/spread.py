@@ -114,7 +114,7 @@ def report(rows, holds):
               f"{figures['time_points']:.0f} |")
     for load, variant, figures, *_ in rows:
         averages = " ".join(f"{value:.2f}" for value in figures["averages"])
-        print(f"spread: {load} {NAMES[variant]}, 250 ns averages in mV from 1.8 V: {averages}")
+        print(f"spread: {load} {NAMES[variant]}, 250 ns averages in mV from the nominal output: {averages}")
     load, variant, _, efficiency, _, _ = worst(rows, 3)
     print(f"spread: largest efficiency change {efficiency:+.3f} points ({load}, {NAMES[variant]})")
     load, variant, _, _, drift, _ = worst(rows, 4)

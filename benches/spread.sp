@@ -40,6 +40,7 @@ echo "drift_mv = $&drift_mv"
 * record
 let wander_start = 1u
 let wander_stop = 6u
+let wander_reference = 2*@vreference[dc]
 .include wander.control
 echo "wander_mv = $&wander_mv"
 let time_points = length(time)

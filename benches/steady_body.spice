@@ -11,6 +11,14 @@
 * tolerances keeps its last evaluation (bypass), which saves about a quarter of the evaluations.
 .options method=gear klu chgtol=1e-15 bypass=1
 
+* tighter tolerance of the efficiency runs
+* These options still leave a slow wander of the output of several millivolts at fast_hot. The
+* heavy and light benches' efficiency runs set this relative tolerance through accurate.control:
+* 1e-4 holds the heavy case's wander under 0.5 mV, and the light case, which wandered by 0.53 mV
+* there, needs 5e-5.
+vtolerance tolerance_flag 0 {load_ohms > 18 ? 5e-5 : 1e-4}
+rtolerance tolerance_flag 0 1meg
+
 * input rail through 50 mohm
 vsupply vin_source 0 pwl(0 {vin} {step_time} {vin} {step_time+100n} {vin+step_size})
 rsupply vin_source vin_board 0.05

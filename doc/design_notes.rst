@@ -798,6 +798,55 @@ Results that moved with the extraction's capacitor order
    sorted by their nets, so that every extraction of one drawing gives the same netlist, and every
    run of one case the same figures.
 
+   That was not enough. Two extractions of the drawing still differed in the terminal order of
+   about a hundred capacitors and in the seventh digit of a few capacitances, and the light run at
+   fast_hot and 25% width changed its stored energy by 1.197% of the delivered energy (1.14 mV of
+   drift) with one netlist and by -0.086% with the other, so a whole sign-off failed on a commit
+   that had passed. layout/junctions.py now writes every element line in one form: capacitor
+   terminals in order, every parasitic value rounded to 4 significant digits (0.05%, far below
+   the extraction's accuracy), the devices and capacitors sorted and numbered in that order. Two
+   runs of ``make layout-merged`` here gave raw netlists that differ in 192 lines and merged
+   netlists that are byte-identical, and a known-answer test (``tests/run_scripts.py``) feeds the
+   writer a netlist and a copy with its lines shuffled, its capacitor terminals swapped and one
+   value changed in its seventh digit, and expects the same output.
+
+Step noise in the full-loop figures
+   A canonical netlist makes a run repeatable, not right: a change of 1e-7 in two capacitances
+   cannot move a damped circuit by a millivolt, but a different sequence of time steps can. A 6 us
+   record of the heavy case at fast_hot and 3.3 V (``benches/spread.sp``, extracted stage, from the
+   levels then committed) shows it. With the benches' options (Gear, a charge tolerance of 1 fC,
+   device bypass and a 1 ns step limit) the output's 250 ns averages wander irregularly by 5.4 mV
+   peak to peak after the first microsecond. Three tighter settings were tried, each on the
+   committed netlist and on a copy with its parasitic values rounded to 3 digits (8 to 13 runs on
+   the 8 cores of this machine, an AMD EPYC, family 25):
+
+   ====================================  ===========  ===========  =================================
+   Added to the benches' options         Time points  Wall time    The two netlists part by
+   ====================================  ===========  ===========  =================================
+   none                                  61,400       400 s        (one run)
+   charge tolerance 0.1 fC               104,000      530 s        up to 1.04 mV, drift 3.00/2.28 mV
+   relative tolerance 1e-4               176,000      870 s        up to 0.22 mV, drift 4.57/4.62 mV
+   both                                  (stopped after 40 minutes, not finished)
+   ====================================  ===========  ===========  =================================
+
+   The charge tolerance alone leaves the noise near a millivolt, and the relative tolerance of
+   1e-4 is the cheapest of the three that brings it near the 0.3 mV that the efficiency rows need.
+   With it the output settles smoothly with the loop's slow mode, about 5 mV below where the
+   committed levels started it, so levels written at one tolerance are not the equilibrium of
+   another. With the levels written again at 1e-4, ``make spread`` held the heavy case within its
+   bounds (efficiency within 0.05 points, drift within 0.07 mV, wander 0.23 to 0.43 mV), but not
+   the light case at 25% width: its drift moved by 0.34 mV with a 0.9 ns step limit, and its
+   output wandered by 0.53 mV, against 0.3 and 0.5 mV. The light case therefore runs at 5e-5.
+   ``benches/accurate.control`` sets the relative tolerance that ``steady_body.spice`` gives for
+   the load (1e-4 at 150 mA, 5e-5 at 50 mA) for the runs whose figures need it: the heavy bench at
+   3.3 V (the efficiency rows), the light bench at both widths, and their settling runs. The heavy bench at the corner's own VIN and its mismatch samples judge only the
+   regulation (0.17% and 0.93% against 2%), and the line-step and loop benches keep the benches'
+   options, so they keep their cost. ``make settled-levels`` was run again: each settling run now
+   uses its bench's tolerances, so each bench starts at its own equilibrium, except the loop
+   bench, which starts from the heavy bench's levels at 3.3 V, about a millivolt from its own;
+   its margin is read from tones of 10 mV after 2.5 us of settling. ``reset`` in a control block
+   restores the deck's options, so the light bench sets the tolerance again before its second run.
+
 Loop bench run once
    The loop bench ran the same start twice, with and without the tones, so that the start's ring
    cancelled (entry "Loop margin that moved with the time step"); that made it the second most

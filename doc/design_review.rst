@@ -157,3 +157,13 @@ sign-off on a slower machine. The revised plan was then read again against the b
      - Each segment has its own VIN, SW and PGND ports, joined at the level above through its
        computed strap resistance.
      - ``width_advantage`` at every corner on the extracted stage
+   * - A verdict that changed from one run to the next: two extractions of one drawing differ in
+       the order, terminal order and seventh digit of their capacitors, and the simulator's step
+       noise turned that into a millivolt of drift, so the light run at fast_hot failed its
+       stored-energy rule in one sign-off and passed in the next.
+     - Serious
+     - The merged extraction is written in one canonical form. The heavy runs at 3.3 V, the light
+       runs and their settling runs use a relative tolerance of 1e-4, and the settled levels
+       were made again at that tolerance.
+     - The extraction writer's known-answer test (``tests/run_scripts.py``), ``make spread``,
+       ``light_drift``, ``efficiency_full``, ``efficiency_light``

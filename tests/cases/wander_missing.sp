@@ -13,6 +13,7 @@ save v(vother)
 tran 1n 6u
 let wander_start = @vfrom[dc]
 let wander_stop = 6u
+let wander_reference = 1.8
 .include MEASURE
 echo "wander_mv = $&wander_mv"
 .endc

@@ -134,15 +134,52 @@ The heavy, light, line-step and loop benches start from the converter's settled 
 corner, VIN, width and load, so they need only 2 to 4 us of simulated time. The levels are in
 `benches/settled_levels.spice`, written by `make settled-levels` (`benches/settle.py`), which runs
 each case for 4 us through `benches/settle.toml` and extrapolates what is left of the loop's slow
-tail. You must run it again after any change that moves the settled state (the loop, the ramp, the
-power path) or the benches' simulator options, and check the benches' `drift_mv` figures
-afterwards. The levels committed now were written with the present circuits and options, in one
-pass from the levels before it. The benches hold both the ramp base and its sink's gate; in that
-pass the settling runs held only the gate, because the table did not yet carry the base, so a new
-pass starts its runs slightly differently and will write slightly different levels. Over the last
-microsecond of those settling runs the output moved by at most 0.54 mV. Mismatch samples of the
-heavy bench start from the nominal levels, so they run 2.5 us and take their output level where
-the output is heading.
+tail. Each settling run uses the tolerances of the bench that starts from it, because levels
+written at one tolerance are not the equilibrium of another. You must run it again after any
+change that moves the settled state (the loop, the ramp, the power path) or the benches'
+simulator options, and check the benches' `drift_mv` figures afterwards. The committed levels
+were written in one pass from the levels before them, with the present circuits and options;
+over the last microsecond of those settling runs the output moved by at most 0.84 mV
+(fast_hot, heavy at 3.3 V) before the extrapolation. Mismatch samples of the heavy bench start
+from the nominal levels, so they run 2.5 us and take their output level where the output is
+heading.
+
+## Simulator tolerances
+
+A full-loop run carries the simulator's step noise as a slow, irregular wander of the output.
+With the benches' options (Gear, a charge tolerance of 1 fC, device bypass, a 1 ns step limit)
+the heavy case at fast_hot and 3.3 V wanders by 5.4 mV peak to peak in 250 ns averages over
+6 us, and a change in the seventh digit of two parasitic capacitances once moved the light
+bench's drift by a millivolt and its verdict with it. The runs whose figures need better add a
+relative tolerance of 1e-4 (`benches/accurate.control`): the heavy bench at 3.3 V, the light
+bench and their settling runs. The others keep the benches' options. The cost per simulated
+microsecond is given under "CPU time", and the design notes ("Step noise in the full-loop
+figures") give the trial of the other settings.
+
+`make spread` shows that the verdict holds. It records the output's 250 ns averages over 6 us
+for the heavy case and for the light case at 25% width, at fast_hot and 3.3 V, on the committed
+netlist, on test copies with the parasitic values rounded to one digit fewer and one more, and
+with a step limit 10% shorter. Every efficiency figure must stay within 0.2 points and every
+drift within 0.3 mV of the committed run, and the output's wander from 1 to 6 us must stay under
+0.5 mV peak to peak. It is not part of CI.
+
+The record of this revision (`make spread`, fast_hot, 3.3 V, extracted stage, reltol 1e-4 for
+the heavy case and 5e-5 for the light case):
+
+| Load | Run | Efficiency | Change | Drift | Change | Wander, 1 to 6 us |
+|---|---|---|---|---|---|---|
+| heavy, 150 mA | committed netlist | 87.19% | | 0.21 mV | | 0.37 mV |
+| heavy, 150 mA | step limit 0.9 ns | 87.18% | -0.01 | 0.14 mV | -0.07 mV | 0.35 mV |
+| heavy, 150 mA | parasitics to 3 digits | 87.14% | -0.05 | 0.18 mV | -0.02 mV | 0.23 mV |
+| heavy, 150 mA | parasitics to 5 digits | 87.21% | +0.02 | 0.17 mV | -0.04 mV | 0.43 mV |
+| light, 50 mA, 25% | committed netlist | 78.13% | | 0.15 mV | | 0.27 mV |
+| light, 50 mA, 25% | step limit 0.9 ns | 78.13% | +0.01 | 0.19 mV | +0.03 mV | 0.25 mV |
+| light, 50 mA, 25% | parasitics to 3 digits | 78.13% | +0.01 | 0.25 mV | +0.10 mV | 0.41 mV |
+| light, 50 mA, 25% | parasitics to 5 digits | 78.13% | +0.00 | 0.09 mV | -0.06 mV | 0.25 mV |
+
+The largest spread is 0.05 points of efficiency and 0.10 mV of drift. At the benches' own options
+the heavy case's record wandered by 5.4 mV. You must run `make spread` again after any change
+to the loop, the power path, the benches' options or the settled levels.
 
 ## Ports
 
