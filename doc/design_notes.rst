@@ -810,6 +810,13 @@ Results that moved with the extraction's capacitor order
    writer a netlist and a copy with its lines shuffled, its capacitor terminals swapped and one
    value changed in its seventh digit, and expects the same output.
 
+Canonical writer that refused the planted via fault
+   The first whole sign-off with the canonical writer failed the drawn stage's planted fault: with
+   the high-side inverter's via left out, Magic marks a net that no device touches by writing
+   ``$ **FLOATING`` after its capacitor, and the writer, which now refuses any line it cannot
+   read, stopped the fault's build, so LVS never saw the fault. The writer now drops inline
+   comments, and its known-answer netlist carries such a line.
+
 Step noise in the full-loop figures
    A canonical netlist makes a run repeatable, not right: a change of 1e-7 in two capacitances
    cannot move a damped circuit by a millivolt, but a different sequence of time steps can. A 6 us

@@ -57,8 +57,13 @@ def parse(raw):
     header, devices, capacitors = [], [], []
     inside = False
     for line in read_lines(raw):
-        fields = line.split()
         where = f"{raw}: {line[:40]!r}"
+
+        # inline comment
+        # Magic marks a net that no device touches with "$ **FLOATING" after its capacitor.
+        if not line.startswith("*"):
+            line = line.split("$", 1)[0].rstrip()
+        fields = line.split()
         if line.startswith(".subckt powerstage"):
             inside = True
         elif line.startswith(".ends"):

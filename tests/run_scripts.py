@@ -18,12 +18,13 @@ MERGED = """\
 X0 sw ndrive pgnd substrate sky130_fd_pr__nfet_g5v0d10v5 M=1 ad=22.88 as=6 l=0.5 pd=45.75 ps=12 w=30
 X1 sw pdrive vin well sky130_fd_pr__pfet_g5v0d10v5 M=1 ad=7.625 as=10 l=0.5 pd=15.25 ps=20 w=10
 X2 vin ndrive sw well sky130_fd_pr__pfet_g5v0d10v5 M=2 ad=20 as=15.25 l=0.5 pd=40 ps=30.5 w=20
-C0 ndrive pgnd 93.51f
-C1 pdrive vin 1.457f
-C2 pgnd substrate 55f
-C3 pgnd sw 438.7f
-C4 sw vin 76.68f
-C5 vin well 77.26f
+C0 m1_100_200# substrate 1.235f
+C1 ndrive pgnd 93.51f
+C2 pdrive vin 1.457f
+C3 pgnd substrate 55f
+C4 pgnd sw 438.7f
+C5 sw vin 76.68f
+C6 vin well 77.26f
 .ends
 """
 
@@ -65,7 +66,7 @@ def junction_cases():
         problems.append(f"known netlist: exit {result.returncode}: {result.stderr.strip()}")
     elif text != MERGED:
         problems.append("known netlist differs from its known answer:\n" + text)
-    yield "known junction shares, terminal order and rounding", problems
+    yield "known junction shares, terminal order, rounding and a floating net's comment", problems
 
     # scrambled copy
     problems = []
@@ -81,8 +82,8 @@ def junction_cases():
 
     # digits either side
     problems = []
-    for digits, capacitor, junction in (("3", "C4 sw vin 76.7f", "ad=22.9 "),
-                                        ("5", "C4 sw vin 76.675f", "ad=22.875 ")):
+    for digits, capacitor, junction in (("3", "C5 sw vin 76.7f", "ad=22.9 "),
+                                        ("5", "C5 sw vin 76.675f", "ad=22.875 ")):
         result, text = write_junctions(raw, f"digits{digits}.spice", "--digits", digits)
         if capacitor not in text.splitlines() or junction not in text:
             problems.append(f"--digits {digits}: no {capacitor!r} or {junction.strip()!r}")
