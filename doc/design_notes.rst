@@ -846,7 +846,13 @@ Step noise in the full-loop figures
    output wandered by 0.53 mV, against 0.3 and 0.5 mV. The light case therefore runs at 5e-5.
    ``benches/accurate.control`` sets the relative tolerance that ``steady_body.spice`` gives for
    the load (1e-4 at 150 mA, 5e-5 at 50 mA) for the runs whose figures need it: the heavy bench at
-   3.3 V (the efficiency rows), the light bench at both widths, and their settling runs. The heavy bench at the corner's own VIN and its mismatch samples judge only the
+   3.3 V (the efficiency rows), the light bench at both widths, and their settling runs. At 5e-5,
+   with the light levels written again, the light record stayed within 0.01 points and 0.10 mV of
+   its committed run and wandered by 0.25 to 0.41 mV, and every light run's drift in the whole
+   sign-off of commit 211e4e9 was at most 0.36 mV (slow_cold, 25% width) at every corner and
+   width; the README has the record. A simulated microsecond costs 37 to 45 s here at the
+   benches' options, 97 to 115 s in the heavy runs at 1e-4 and 143 to 167 s in the light runs at
+   5e-5, with eight runs side by side. The heavy bench at the corner's own VIN and its mismatch samples judge only the
    regulation (0.17% and 0.93% against 2%), and the line-step and loop benches keep the benches'
    options, so they keep their cost. ``make settled-levels`` was run again: each settling run now
    uses its bench's tolerances, so each bench starts at its own equilibrium, except the loop
@@ -897,6 +903,13 @@ Sign-off CPU time (open)
    turn, and about one a nanosecond elsewhere, where the 1 ns step limit rules. The seven start-up
    runs, 74 us of it, are bounded by the soft-start that the plan fixes (tau of 1 us, 1.32 us at
    the slow corners).
+
+   The tighter tolerances that the efficiency figures need (entry "Step noise in the full-loop
+   figures") cost 2.6 times the benches' own per simulated microsecond in the heavy runs at 3.3 V
+   and about 4 times in the light runs. The whole ``.ci/run`` of commit 211e4e9 took 29.5 minutes
+   on an 8-core AMD EPYC (159 CPU minutes of simulation spans, 40 of them for the light runs),
+   where the benches that did not change ran 3.0 to 3.4 times faster than on the Xeon above. On
+   the Xeon it would take about 95 minutes, against the 90 minutes allowed there.
 
 Crossed corners
 ---------------

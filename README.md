@@ -26,61 +26,61 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
 
 ## Results
 
-Figures below come from the whole sign-off of this revision's benches and circuits on a clean
-clone (`.ci/run` on commit 03f423c, extracted power stage), which differs from this revision only in
-the pending list, the documents and the order in which the extracted capacitors are written. The
-heavy and light rows at the corners come from a `signoff sim` run of this revision at every corner
-("signoff sim" in the column "Run"), because that order moved the heavy case at fast_hot. "Extracted" means the merged extraction of
-the drawn stage with the computed strap and gate resistance; the other blocks are schematics.
-Each row runs at the four corners of the locked table (typical, slow_cold, slow_hot, fast_hot)
-unless it names fewer, and the worst figure is given with where it occurs. Rows not met are listed
-with their figures and reasons in `signoff/pending`; the whole table of a run is left in
+Figures below come from the whole sign-off of this revision on a clean clone with an empty HOME
+(`.ci/run` on commit 211e4e9, extracted power stage), which differs from this revision only in
+the documents and the pending list. "Extracted" means the merged extraction of the drawn stage
+with the computed strap and gate resistance; the other blocks are schematics. Each row runs at
+the four corners of the locked table (typical, slow_cold, slow_hot, fast_hot) unless it names
+fewer, and the worst figure is given with where it occurs. Rows not met are listed with their
+figures and reasons in `signoff/pending`; the whole table of a run is left in
 `build/signoff/pelbuck/spec/table.md`.
 
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
-| regulation_typical | at most 2% | 0.14% | typical | heavy, signoff sim, extracted |
-| regulation | at most 2% | 0.17% | fast_hot | heavy, signoff sim, extracted |
-| regulation_mismatch | at most 2% | 0.93% | typical, sample 1 of 8 | heavy, sign-off, extracted |
-| efficiency_full | at least 78% at 3.3 V | 86.9% (stored energy 0.10%, drift 0.3 mV); 87.2% at fast_hot, where the output wanders by about 2 mV either way (design notes) | slow_hot | heavy, signoff sim, extracted |
-| efficiency_full_stretch | at least 85% (stretch) | 86.9% | slow_hot | heavy, signoff sim, extracted |
-| efficiency_light | at least 66% | 78.2% (stored energy 0.09%) | fast_hot, 3.3 V | light, signoff sim, extracted |
-| width_advantage | at least 3 points | 4.9 points (78.4% against 73.5%) | slow_hot, 3.3 V | light, signoff sim, extracted |
-| line_step | at most 40 mV | not met: 2 us after the step the output is still returning with the loop's slowest mode (about 2.4 us), 2.5 to 12.9 mV off its level before it by the extrapolation, against 2 mV; the largest excursion is 23.6 mV | slow_hot, fast_hot | linestep, sign-off, extracted |
-| startup_time | at most 10 us | 8.72 us (6.01 at the best corner) | slow_hot | startup, sign-off, extracted |
-| startup_overshoot | at most 3% | 0% | every corner | startup, sign-off, extracted |
-| powerdown_current | at most 5 uA | 0.96 uA | fast_hot, 3.6 V | powerdown, sign-off, extracted |
-| control_current | at most 3 mA | 0.72 mA | typical, 3.3 V | heavy, signoff sim, extracted |
-| dead_time | at least 0 ns | 1.08 ns | fast_hot | deadtime, sign-off, extracted |
-| dead_time_mismatch | at least 0 ns | 1.08 ns | fast_hot, sample 1 of 10 | deadtime, sign-off, extracted |
-| erramp_stability | at least 45 deg | 71.5 deg | fast_hot | erramp, sign-off |
-| loop_stability | at least 45 deg | 63.0 deg, crossover 0.61 MHz (67.1 deg at typical, 0.72 MHz) | fast_hot | loop, sign-off, extracted |
-| bias_startup | at most 2 us | 0.18 us | slow_cold | bias, sign-off |
-| model_agreement, sequencer_bench, sequencer_reset, flow rows | | the model, its bench and the flow are not built yet; sequencer_reset is run | | |
+| regulation_typical | at most 2% | 0.24% | typical | heavy, extracted |
+| regulation | at most 2% | 0.24% | typical | heavy, extracted |
+| regulation_mismatch | at most 2% | 0.94% | typical, sample 1 of 8 | heavy, extracted |
+| efficiency_full | at least 78% at 3.3 V | 86.9% (stored energy 0.09%, drift 0.24 mV); 87.2% at fast_hot (0.06%, 0.21 mV) | slow_hot | heavy, extracted, reltol 1e-4 |
+| efficiency_full_stretch | at least 85% (stretch) | 86.9% | slow_hot | heavy, extracted, reltol 1e-4 |
+| efficiency_light | at least 66% | 78.1% (stored energy 0.24%, drift 0.15 mV) | fast_hot, 3.3 V | light, extracted, reltol 5e-5 |
+| width_advantage | at least 3 points | 5.0 points (78.4% against 73.4%) | slow_hot, 3.3 V | light, extracted, reltol 5e-5 |
+| line_step | at most 40 mV | not met: the largest excursion is 24.2 mV, but 2 us after the step the output is still returning with the loop's slowest mode (about 2.4 us), 5.0 to 12.7 mV off its level before it by the extrapolation, against 2 mV | every corner | linestep, extracted |
+| startup_time | at most 10 us | 8.69 us (6.02 at the best corner) | slow_hot | startup, extracted |
+| startup_overshoot | at most 3% | 0% | every corner | startup, extracted |
+| powerdown_current | at most 5 uA | 0.96 uA | fast_hot, 3.6 V | powerdown, extracted |
+| control_current | at most 3 mA | 0.72 mA | typical, 3.3 V | heavy, extracted |
+| dead_time | at least 0 ns | 1.08 ns | fast_hot | deadtime, extracted |
+| dead_time_mismatch | at least 0 ns | 1.08 ns | fast_hot, sample 10 of 10 | deadtime, extracted |
+| erramp_stability | at least 45 deg | 71.5 deg | fast_hot | erramp |
+| loop_stability | at least 45 deg | 64.3 deg, crossover 0.58 MHz (66.8 deg at typical, 0.71 MHz) | fast_hot | loop, extracted |
+| bias_startup | at most 2 us | 0.18 us | slow_cold | bias |
+| model_agreement, sequencer_bench, flow rows | | the model, its bench and the flow are not built yet | | |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus | seqreset |
 
 The project's own rows:
 
 | Row | Requirement | Worst figure | Where | Run |
 |---|---|---|---|---|
-| loop_margin_less_scatter | at least 45 deg | 61.1 deg (scatter 1.9 deg, the largest) | fast_hot | loop, sign-off, extracted |
-| gate_edge | at most 1 ns | 0.93 ns | slow_hot | deadtime, sign-off, extracted |
-| erramp_common_mode | at least 60 dB | 88.8 dB | slow_cold | erramp, sign-off |
-| erramp_gbw | at least 40 MHz | 62.4 MHz | slow_hot | erramp, sign-off |
-| erramp_hold | at most 35 mV | 17.9 mV | fast_hot | erramp, sign-off |
-| ramp_gain | at most 10% | 3.1% | slow_cold | ramp, sign-off |
-| ramp_base_shift | at most 2 mV from VIN 3.0 to 3.6 V | 0.15 mV | fast_hot | ramp, sign-off |
-| ramp_servo_stability | at most 10% overshoot | 1.6% | slow_hot | ramp, sign-off |
-| ramp_input_lag | at most 20 ns | 17.2 ns | slow_hot | rampstability, sign-off |
-| ramp_converter_stability | at least 45 deg | 57.2 deg | fast_hot | rampstability, sign-off |
-| ramp_base_stability | at least 45 deg | 72.0 deg | typical | rampstability, sign-off |
-| startup_prebias_time, _overshoot | at most 10 us, 3% | 7.33 us, 0% | slow_hot, from 1.1 V | startup, sign-off, extracted |
-| startup_prebias_high_time, _overshoot | at most 10 us, 3% | 6.12 us, 0% | slow_hot, from 1.7 V | startup, sign-off, extracted |
-| startup_quarter_time, _overshoot | at most 10 us, 3% | 8.79 us, 0% | slow_hot, 50 mA | startup, sign-off, extracted |
-| line_step_edge | at most 100 ns | 95.9 ns | slow_hot | linestep, sign-off, extracted |
-| pwmcomp_delay, pwmcomp_recovery | at most 3 ns, 4 ns | 1.95 ns, 2.41 ns | fast_hot, slow_hot | pwmcomp, sign-off |
-| levelshift_delay_rise, _fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot | levelshift, sign-off |
-| pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles | pwmcycle, sign-off |
-| supply_sequencing | at most 0.5 V of gate drive | 0.34 V | typical, sample 2 of 4 | sequencing, sign-off, extracted |
+| light_drift | at most 0.5 mV | 0.36 mV | slow_cold, 25% width | light, extracted, reltol 5e-5 |
+| loop_margin_less_scatter | at least 45 deg | 63.1 deg (scatter 2.0 deg, the largest, at slow_hot) | fast_hot | loop, extracted |
+| gate_edge | at most 1 ns | 0.93 ns | slow_hot | deadtime, extracted |
+| erramp_common_mode | at least 60 dB | 88.8 dB | slow_cold | erramp |
+| erramp_gbw | at least 40 MHz | 62.4 MHz | slow_hot | erramp |
+| erramp_hold | at most 35 mV | 17.9 mV | fast_hot | erramp |
+| ramp_gain | at most 10% | 3.1% | slow_cold | ramp |
+| ramp_base_shift | at most 2 mV from VIN 3.0 to 3.6 V | 0.17 mV | fast_hot | ramp |
+| ramp_servo_stability | at most 10% overshoot | 1.6% | slow_hot | ramp |
+| ramp_input_lag | at most 20 ns | 17.2 ns | slow_hot | rampstability |
+| ramp_converter_stability | at least 45 deg | 57.2 deg | fast_hot | rampstability |
+| ramp_base_stability | at least 45 deg | 72.0 deg | typical | rampstability |
+| startup_prebias_time, _overshoot | at most 10 us, 3% | 7.33 us, 0% | slow_hot, from 1.1 V | startup, extracted |
+| startup_prebias_high_time, _overshoot | at most 10 us, 3% | 6.13 us, 0% | slow_hot, from 1.7 V | startup, extracted |
+| startup_quarter_time, _overshoot | at most 10 us, 3% | 8.82 us, 0% | slow_hot, 50 mA | startup, extracted |
+| line_step_edge | at most 100 ns | 95.9 ns | slow_hot | linestep, extracted |
+| pwmcomp_delay, pwmcomp_recovery | at most 3 ns, 4 ns | 1.95 ns, 2.41 ns | fast_hot, slow_hot | pwmcomp |
+| levelshift_delay_rise, _fall | at most 2 ns | 1.03 ns, 0.98 ns | slow_hot | levelshift |
+| pwm_one_pulse | 0 missing or extra pulses | 0 | slow_cold, 40 cycles | pwmcycle |
+| supply_sequencing | at most 0.5 V of gate drive | 0.34 V | typical, sample 2 of 4 | sequencing, extracted |
 | segments_follow_drive | 0 cycles | 0 | Icarus | seqreset |
 
 `signoff/powerstage.toml` signs the drawn stage off on its own, at tt, slow_hot and fast_hot: zero
@@ -88,7 +88,7 @@ DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and a full
 on-resistance of 0.398 ohm (PMOS) and 0.274 ohm (NMOS) at tt, 0.503 and 0.362 ohm at slow_hot
 (stageresistance, extracted, without strap metal). The stage measures 238 x 170 um (40,460 um2).
 
-The planted faults are a dead-time interlock input tied to VIN (caught by dead_time, -0.74 ns at
+The planted faults are a dead-time interlock input tied to VIN (caught by dead_time, -0.79 ns at
 typical) and a missing via at a last inverter's output (caught by LVS of the drawn stage).
 
 ## Crossed corners
@@ -113,16 +113,18 @@ make heavy      # heavy bench at typical: regulation error, efficiency, control 
 `make heavy` draws and extracts the power stage and prints the heavy bench's figures at the typical
 corner on the extracted stage, without mismatch.
 `.ci/run` calls `make check`, the project's test command. It first runs the measurement tests
-(`make measures`: each bench's measurement file on synthetic signals with known answers, in
-`tests/`), then `signoff run` on every configuration in `signoff/`, and then prints
+(`make measures`: each bench's measurement file on synthetic signals with known answers, and the
+extraction writer and `make spread`'s comparison on inputs with known answers, in `tests/`), then `signoff run` on every configuration in `signoff/`, and then prints
 `signoff/pending`, the list of what is not met yet. Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off.
 
 ## Drawn power stage
 
 The power stage is the one drawn block. `make layout` draws it in Magic from the kit's device
-generators (`layout/powerstage.tcl`, 238 x 170 um), `make layout-merged` extracts it for the benches,
-and `signoff run signoff/powerstage.toml` signs it off on its own: DRC, LVS, its on-resistance rows
+generators (`layout/powerstage.tcl`, 238 x 170 um), `make layout-merged` extracts it for the benches
+and writes the extraction in one canonical form (`layout/junctions.py`: capacitor terminals in
+order, parasitic values to 4 significant digits, elements sorted), so that two extractions of the
+drawing give byte-identical netlists, and `signoff run signoff/powerstage.toml` signs it off on its own: DRC, LVS, its on-resistance rows
 and a planted via fault. `doc/powerstage.png` shows the drawing. Every bench of `signoff/pelbuck.toml` simulates the extracted stage, with
 the metal and gate resistance that the drawing computes added in `cells/powerpath.spice`. The
 design, a picture and the resistance table are in `doc/design_notes.rst`, section "Drawn power
@@ -137,8 +139,9 @@ each case for 4 us through `benches/settle.toml` and extrapolates what is left o
 tail. Each settling run uses the tolerances of the bench that starts from it, because levels
 written at one tolerance are not the equilibrium of another. You must run it again after any
 change that moves the settled state (the loop, the ramp, the power path) or the benches'
-simulator options, and check the benches' `drift_mv` figures afterwards. The committed levels
-were written in one pass from the levels before them, with the present circuits and options;
+simulator options, and check the benches' `drift_mv` figures afterwards. The committed heavy
+and line-step levels were written in one pass from the levels before them, and the light levels
+in a second pass at reltol 5e-5 that started from a first at 1e-4, with the present circuits;
 over the last microsecond of those settling runs the output moved by at most 0.84 mV
 (fast_hot, heavy at 3.3 V) before the extrapolation. Mismatch samples of the heavy bench start
 from the nominal levels, so they run 2.5 us and take their output level where the output is
@@ -151,10 +154,10 @@ With the benches' options (Gear, a charge tolerance of 1 fC, device bypass, a 1 
 the heavy case at fast_hot and 3.3 V wanders by 5.4 mV peak to peak in 250 ns averages over
 6 us, and a change in the seventh digit of two parasitic capacitances once moved the light
 bench's drift by a millivolt and its verdict with it. The runs whose figures need better add a
-relative tolerance of 1e-4 (`benches/accurate.control`): the heavy bench at 3.3 V, the light
-bench and their settling runs. The others keep the benches' options. The cost per simulated
-microsecond is given under "CPU time", and the design notes ("Step noise in the full-loop
-figures") give the trial of the other settings.
+relative tolerance (`benches/accurate.control`): 1e-4 in the heavy bench at 3.3 V, 5e-5 in the
+light bench, and the same in their settling runs. The others keep the benches' options. The
+cost per simulated microsecond is given under "CPU time", and the design notes ("Step noise in
+the full-loop figures") give the trial of the other settings.
 
 `make spread` shows that the verdict holds. It records the output's 250 ns averages over 6 us
 for the heavy case and for the light case at 25% width, at fast_hot and 3.3 V, on the committed
@@ -163,8 +166,9 @@ with a step limit 10% shorter. Every efficiency figure must stay within 0.2 poin
 drift within 0.3 mV of the committed run, and the output's wander from 1 to 6 us must stay under
 0.5 mV peak to peak. It is not part of CI.
 
-The record of this revision (`make spread`, fast_hot, 3.3 V, extracted stage, reltol 1e-4 for
-the heavy case and 5e-5 for the light case):
+The record of this revision (`benches/spread.py`, fast_hot, 3.3 V, extracted stage, reltol 1e-4
+for the heavy case and 5e-5 for the light case; the heavy and light runs were started a few
+minutes apart and judged together with `--reuse`):
 
 | Load | Run | Efficiency | Change | Drift | Change | Wander, 1 to 6 us |
 |---|---|---|---|---|---|---|
@@ -220,35 +224,44 @@ d_cosim; in the steady-state benches sources hold them at their on levels throug
 
 Each run is one ngspice process on one thread (`set num_threads=1`), and signoff runs eight side by
 side. The times below were read from the run folders of a whole sign-off on a clean clone with an
-empty HOME (`.ci/run`, commit 03f423c, whose benches and circuits are this revision's), on this
-machine: an 8-core Intel Xeon at 2.00 GHz (family 6, model 85, under KVM, one thread per core).
-The whole `.ci/run` took 74 minutes, of which the spec check of `signoff/pelbuck.toml` took 61
-and its planted fault 2; the rest went to the build and to `signoff/powerstage.toml`. That run ended with pelbuck's SIGNOFF FAIL, because
-efficiency_full failed at fast_hot after it had left `signoff/pending`; with the extracted
-capacitors in a fixed order it is met (design notes), and powerstage ended with SIGNOFF PASS. A span is a run's wall time with eight runs side by side.
+empty HOME (`.ci/run`, commit 211e4e9), on this machine: an 8-core AMD EPYC (family 25, model 1,
+under KVM, one thread per core). The whole `.ci/run` took 29.5 minutes (166.6 CPU minutes of user
+and 1.1 of system time), of which the spec check of `signoff/pelbuck.toml` took 24 and its
+planted fault 1; the rest went to the build and to `signoff/powerstage.toml`. pelbuck ended with
+SIGNOFF OPEN and powerstage with SIGNOFF PASS. A span is a run's wall time with eight runs side by
+side.
 
-| Bench | Simulated | Runs in `make check` | Span per run |
-|---|---|---|---|
-| heavy | 2 us (2.5 us for a mismatch sample) | 16 (4 corners, 4 at 3.3 V, 8 mismatch samples) | 250 to 367 s |
-| light | 2 x 2 us | 4 | 431 to 550 s |
-| linestep | 3.5 us | 4 | 445 to 489 s |
-| loop | 6.5 us | 4 | 807 to 903 s |
-| startup | 10.6 us, sequencer in d_cosim | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | 1,115 to 1,345 s |
-| powerdown | 3 us | 1 | 121 s |
-| sequencing | 2 x 40 us, clock held | 4 samples | 121 to 129 s |
-| deadtime | 132 ns | 44, and 4 more for the planted fault | 21 to 35 s |
-| pwmcycle | 40 cycles of the PWM path | 1 | 130 s |
-| ramp | six short runs of the block | 4 | 27 to 29 s |
-| rampstability, erramp, bias, pwmcomp, levelshift | AC and short transients of one block | 4 each | under 16 s |
-| seqreset | Icarus | 1 | under 1 s |
+| Bench | Simulated | Tolerances | Runs in `make check` | Span per run | Per simulated us |
+|---|---|---|---|---|---|
+| heavy at 3.3 V | 2 us | reltol 1e-4 | 5 (4 corners, typical twice) | 193 to 229 s | 97 to 115 s |
+| heavy at the corner's VIN | 2 us | the benches' own | 3 | 77 to 87 s | 39 to 44 s |
+| heavy, mismatch | 2.5 us | the benches' own | 8 | 96 to 112 s | 38 to 45 s |
+| light | 2 x 2 us | reltol 5e-5 | 4 | 573 to 669 s | 143 to 167 s |
+| linestep | 3.5 us | the benches' own | 4 | 124 to 145 s | 35 to 41 s |
+| loop | 6.5 us | the benches' own | 4 | 238 to 291 s | 37 to 45 s |
+| startup | 10.6 us, sequencer in d_cosim | the benches' own | 7 (4 corners, and the pre-biased starts at 1.1 and 1.7 V and the 25% start at slow_hot) | 354 to 418 s | 33 to 39 s |
+| powerdown | 3 us | | 1 | 39 s | |
+| sequencing | 2 x 40 us, clock held | | 4 samples | 37 to 41 s | |
+| deadtime | 132 ns | | 44, and 4 more for the planted fault | 8 to 11 s | |
+| pwmcycle | 40 cycles of the PWM path | | 1 | 48 s | |
+| ramp | six short runs of the block | | 4 | 11 to 12 s | |
+| rampstability, erramp, bias, pwmcomp, levelshift | AC and short transients of one block | | 4 each | under 10 s | |
+| seqreset | Icarus | | 1 | under 1 s | |
 
-Summed, the spans are 384 CPU minutes: 141 for the start-up runs, 86 for the heavy runs and 57
-for the loop. With the layout checks, the two extractions of the stage and the build, the whole
-sign-off uses about 410 CPU minutes here. The plan allows 140 on the first machine; the first
-build's heavy bench, run again here, took 2.5 times as long as it had there, so this is about 165
-minutes of that machine, and it stays listed in `signoff/pending` (design notes, "Sign-off CPU
-time"). The startup bench sets `minutes` to 140, the loop 80 and the other full-loop benches 60,
-each at least five times its longest run here, with its reason in `signoff/pelbuck.toml`.
+"The benches' own" tolerances are Gear integration, a charge tolerance of 1 fC, device bypass and
+a 1 ns step limit. Summed, the spans are 159 CPU minutes: 44 for the start-up runs, 40 for the
+light runs and 36 for the heavy runs. The tighter tolerances cost 2.6 times (heavy) and about 4
+times (light) the benches' own per simulated microsecond, and added about a third to the
+sign-off.
+
+The benches that did not change ran 3.0 to 3.4 times faster here than on the 8-core Intel Xeon
+at 2.0 GHz (family 6, model 85) of the earlier landings: start-up 354 to 418 s against 1,115 to
+1,345 s, loop 238 to 291 s against 807 to 903 s, line step 124 to 145 s against 445 to 489 s. On
+such a machine this sign-off would take about 95 minutes, against the 90 that a reproducible
+sign-off is allowed there and CI's limit of 120, so the CPU budget stays listed in
+`signoff/pending` (design notes, "Sign-off CPU time"). The light bench sets `minutes` to 180, the
+startup bench 140, the loop 80, the heavy bench 70 and the line-step bench 60, each at least five
+times its longest run as scaled to the Xeon, with its reason in `signoff/pelbuck.toml`.
 
 ## Files
 
@@ -260,4 +273,4 @@ each at least five times its longest run here, with its reason in `signoff/pelbu
 | `benches/` | plain ngspice decks, one per bench, and the files they include |
 | `signoff/` | `pelbuck.toml` (the converter), `powerstage.toml` (the drawn stage), the locked limits, and `pending` |
 | `doc/` | design notes and the design review |
-| `tests/` | known-answer cases for the measurement files (`tests/cases/`), their runner, and the planted faults (`tests/faults/`) |
+| `tests/` | known-answer cases for the measurement files and scripts (`tests/cases/`), their runners, and the planted faults (`tests/faults/`) |
