@@ -852,9 +852,9 @@ Step noise in the full-loop figures
    sign-off of commit 211e4e9 was at most 0.36 mV (slow_cold, 25% width) at every corner and
    width; the README has the record. A simulated microsecond costs 37 to 45 s here at the
    benches' options, 97 to 115 s in the heavy runs at 1e-4 and 143 to 167 s in the light runs at
-   5e-5, with eight runs side by side. The heavy bench at the corner's own VIN and its mismatch samples judge only the
-   regulation (0.17% and 0.93% against 2%), and the line-step and loop benches keep the benches'
-   options, so they keep their cost. ``make settled-levels`` was run again: each settling run now
+   5e-5, with eight runs side by side. The heavy bench at the corner's own VIN and its mismatch
+   samples judge only the regulation (at most 0.17% and 0.94% against 2%), and the line-step and
+   loop benches keep the benches' options, so they keep their cost. ``make settled-levels`` was run again: each settling run now
    uses its bench's tolerances, so each bench starts at its own equilibrium, except the loop
    bench, which starts from the heavy bench's levels at 3.3 V, about a millivolt from its own;
    its margin is read from tones of 10 mV after 2.5 us of settling. ``reset`` in a control block

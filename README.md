@@ -228,8 +228,9 @@ empty HOME (`.ci/run`, commit 211e4e9), on this machine: an 8-core AMD EPYC (fam
 under KVM, one thread per core). The whole `.ci/run` took 29.5 minutes (166.6 CPU minutes of user
 and 1.1 of system time), of which the spec check of `signoff/pelbuck.toml` took 24 and its
 planted fault 1; the rest went to the build and to `signoff/powerstage.toml`. pelbuck ended with
-SIGNOFF OPEN and powerstage with SIGNOFF PASS. A span is a run's wall time with eight runs side by
-side.
+SIGNOFF OPEN and powerstage with SIGNOFF PASS. A whole run of the next commit, which changed
+only documents, pending reasons and time-outs, took 28.8 minutes and printed the same figures to
+the last digit. A span is a run's wall time with eight runs side by side.
 
 | Bench | Simulated | Tolerances | Runs in `make check` | Span per run | Per simulated us |
 |---|---|---|---|---|---|
