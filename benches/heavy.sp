@@ -19,10 +19,6 @@ pelbuck heavy load, 1.8 V at 150 mA, full width
 vmismatch mismatch_flag 0 {MC_MM_SWITCH}
 rmismatch mismatch_flag 0 1meg
 
-* tolerance flag
-vaccurate accurate_flag 0 {abs(vin-3.3) < 0.05 ? 1 : 0}
-raccurate accurate_flag 0 1meg
-
 .control
 set num_threads=1
 save v(vout) v(xfilter.cap) i(vmeasvin) v(vin_pin) i(vmeasvdd) v(vdd_pin) i(vmeasload)
@@ -36,9 +32,7 @@ if mismatch gt 0.5
   tran 1n 2.5u
   let stop_time = 2.5u
 else
-  if @vaccurate[dc] gt 0.5
-    .include accurate.control
-  end
+  .include accurate.control
   tran 1n 2u
   let stop_time = 2u
 end

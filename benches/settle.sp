@@ -21,17 +21,11 @@ pelbuck settled levels for the steady-state benches
 .include ../cells/powerpath.spice
 .include steady_body.spice
 
-* tolerances of the bench that starts from these levels
-* The light bench and the heavy bench at 3.3 V run at the tighter tolerances; the heavy bench at
-* the corner's own VIN and the line-step bench, without the board capacitor, keep the benches' own.
-vaccurate accurate_flag 0 {bulk_cap < 1n ? 0 : load_ohms > 18 ? 1 : abs(vin-3.3) < 0.05 ? 1 : 0}
-raccurate accurate_flag 0 1meg
-
 .control
 set num_threads=1
-if @vaccurate[dc] gt 0.5
-  .include accurate.control
-end
+
+* tolerances of the bench that starts from these levels
+.include accurate.control
 save v(vout) v(xfilter.cap) i(l.xfilter.linductor) v(xdut.ss) v(xdut.fb) v(xdut.xcompnet.mid2)
 + v(xdut.xcompnet.mid3) v(xdut.vc) v(xdut.xerramp.first) v(xdut.xerramp.tail) v(xdut.xramp.trim)
 + v(xdut.xramp.trim_integral) v(xdut.ramp) v(xdut.xramp.sample) v(xdut.xramp.peak)

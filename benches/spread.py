@@ -84,6 +84,15 @@ def worst(rows, column):
     return max(rows, key=lambda row: abs(row[column]))
 
 
+def run_log(load, variant):
+    """The one run log of a variant in build/spread."""
+    logs = sorted((OUT / f"{load}_{variant}").glob("spec/spread/*/run.log"))
+    if len(logs) != 1:
+        raise RecordError(f"no single run of {load} {variant} in build/spread, "
+                          f"see build/spread/{load}_{variant}.log")
+    return logs[0]
+
+
 def write_netlists():
     for digits in (DIGITS - 1, DIGITS + 1):
         target = OUT / f"powerstage_digits{digits}.spice"
@@ -98,11 +107,10 @@ def run_variant(load, variant):
     print("spread: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{load}_{variant}.log").write_text(result.stdout + result.stderr)
-    logs = sorted(folder.glob("spec/spread/*/run.log"))
-    if result.returncode != 0 or len(logs) != 1:
+    if result.returncode != 0:
         raise RecordError(f"signoff sim failed for {load} {variant}, see build/spread/{load}_{variant}.log")
     print(f"spread: {load} {variant} done", flush=True)
-    return load, variant, read_figures(logs[0])
+    return load, variant, read_figures(run_log(load, variant))
 
 
 def report(rows, holds):
@@ -134,10 +142,7 @@ def main():
         if args.reuse:
             for load in LOADS:
                 for variant in VARIANTS:
-                    logs = sorted((OUT / f"{load}_{variant}").glob("spec/spread/*/run.log"))
-                    if len(logs) != 1:
-                        raise RecordError(f"no run of {load} {variant} in build/spread")
-                    records[load][variant] = read_figures(logs[0])
+                    records[load][variant] = read_figures(run_log(load, variant))
         else:
             write_netlists()
             cases = [(load, variant) for load in LOADS for variant in VARIANTS]

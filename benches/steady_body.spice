@@ -13,10 +13,12 @@
 
 * tighter tolerance of the efficiency runs
 * These options still leave a slow wander of the output of several millivolts at fast_hot. The
-* heavy and light benches' efficiency runs set this relative tolerance through accurate.control:
-* 1e-4 holds the heavy case's wander under 0.5 mV, and the light case, which wandered by 0.53 mV
-* there, needs 5e-5.
-vtolerance tolerance_flag 0 {load_ohms > 18 ? 5e-5 : 1e-4}
+* runs whose efficiency is judged set this relative tolerance through accurate.control: 1e-4 holds
+* the heavy case at 3.3 V under 0.5 mV, and the light case, which wandered by 0.53 mV there, needs
+* 5e-5. Zero keeps the options above, for the heavy case at the corner's own VIN, which judges
+* only regulation, and for the line-step (no board capacitor) and loop (tones) runs.
+vtolerance tolerance_flag 0 {bulk_cap < 1n || inject > 0 ? 0 : load_ohms > 18 ? 5e-5 :
++ abs(vin-3.3) < 0.05 ? 1e-4 : 0}
 rtolerance tolerance_flag 0 1meg
 
 * input rail through 50 mohm
