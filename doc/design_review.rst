@@ -167,3 +167,8 @@ sign-off on a slower machine. The revised plan was then read again against the b
        were made again at that tolerance.
      - The extraction writer's known-answer test (``tests/run_scripts.py``), ``make spread``,
        ``light_drift``, ``efficiency_full``, ``efficiency_light``
+   * - Two conditions of use missing from the README: the 400 kohm load on VREF, and a load that
+       sinks current.
+     - Minor
+     - Both are stated in the README.
+     - Documents only

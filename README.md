@@ -1,14 +1,15 @@
 # pelbuck
 
 pelbuck is a 20 MHz synchronous buck converter macro in SKY130. It turns a 3.0 to 3.6 V input rail
-into a 1.2 to 1.8 V output at up to 150 mA, with an output of twice the bench reference VREF. A
-voltage-mode loop compares a clocked ramp with the output of a type-III compensated error amplifier
-and sets the duty cycle of a PMOS/NMOS power stage. The power stage is split into four equal
-segments, and two width-select pins switch segments off at light load, so that gate-drive loss
-falls with the load (W-switching, as in Rippke, *Design of Integrated, Efficient Power Amplifiers
-for Next-Generation Wireless Communications*, section 5.2.6). A SystemVerilog sequencer brings the
-macro up in order. The 470 nH inductor, the 470 nF output capacitor, the clock and the reference are
-outside the macro.
+into a 1.2 to 1.8 V output at up to 150 mA, with an output of twice the bench reference VREF.
+pelbuck sources 0 to 150 mA and is not specified to sink current from VOUT (as it would while VREF
+is stepped down at light load). A voltage-mode loop compares a clocked ramp with the output of a
+type-III compensated error amplifier and sets the duty cycle of a PMOS/NMOS power stage. The power
+stage is split into four equal segments, and two width-select pins switch segments off at light
+load, so that gate-drive loss falls with the load (W-switching, as in Rippke, *Design of Integrated,
+Efficient Power Amplifiers for Next-Generation Wireless Communications*, section 5.2.6). A
+SystemVerilog sequencer brings the macro up in order. The 470 nH inductor, the 470 nF output
+capacitor, the clock and the reference are outside the macro.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, in `cells/`. The sequencer is
 in `rtl/` and runs inside ngspice through d_cosim and Icarus.
@@ -27,11 +28,11 @@ in `rtl/` and runs inside ngspice through d_cosim and Icarus.
 ## Results
 
 Figures below come from the whole sign-off of this revision on a clean clone with an empty HOME
-(`.ci/run` on commit 211e4e9, extracted power stage), which differs from this revision only in
-the documents and the pending list. "Extracted" means the merged extraction of the drawn stage
-with the computed strap and gate resistance; the other blocks are schematics. Each row runs at
-the four corners of the locked table (typical, slow_cold, slow_hot, fast_hot) unless it names
-fewer, and the worst figure is given with where it occurs. Rows not met are listed with their
+(`.ci/run` on commit 211e4e9, extracted power stage, VREF driven through 1 kohm), which differs from
+this revision only in the documents and the pending list. "Extracted" means the merged extraction of
+the drawn stage with the computed strap and gate resistance; the other blocks are schematics. Each
+row runs at the four corners of the locked table (typical, slow_cold, slow_hot, fast_hot) unless it
+names fewer, and the worst figure is given with where it occurs. Rows not met are listed with their
 figures and reasons in `signoff/pending`; the whole table of a run is left in
 `build/signoff/pelbuck/spec/table.md`.
 
@@ -195,7 +196,7 @@ to the loop, the power path, the benches' options or the settled levels.
 | PGND | 0 V | ground | power ground, joined to VSS outside the macro |
 | SW | VIN | output | switch node to the inductor |
 | VOUT | 1.2 to 1.8 V | input | output sense; VOUT regulates to 2 x VREF |
-| VREF | 0.6 to 0.9 V | input | reference from the bench |
+| VREF | 0.6 to 0.9 V | input | reference from the bench; about 400 kohm to VSS through the soft-start divider, so a source resistance R lowers VOUT by about R / 400 kohm |
 | CLK | VDD | input | 20 MHz clock |
 | EN | VDD | input | enable; low resets the sequencer |
 | WSEL[1:0] | VDD | input | 00, 01, 10, 11 give 25, 50, 75, 100% width |
