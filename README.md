@@ -231,7 +231,12 @@ and 1.1 of system time), of which the spec check of `signoff/pelbuck.toml` took 
 planted fault 1; the rest went to the build and to `signoff/powerstage.toml`. pelbuck ended with
 SIGNOFF OPEN and powerstage with SIGNOFF PASS. A whole run of the next commit, which changed
 only documents, pending reasons and time-outs, took 28.8 minutes and printed the same figures to
-the last digit. A span is a run's wall time with eight runs side by side.
+the last digit. The latest whole run (commit 0491fe8, which changed only documents, on a machine of
+the same kind: 8-core AMD EPYC, family 25, model 1) took 34.5 minutes (200.5 CPU minutes of user
+and 1.3 of system time), ended with the same verdicts and printed every figure of the Results
+unchanged. Its spans were about 1.2 times those below (light 669 to 832 s, start-up 420 to 493 s,
+192 CPU minutes summed) for the same netlists, so that machine ran slower that day. A span is a
+run's wall time with eight runs side by side.
 
 | Bench | Simulated | Tolerances | Runs in `make check` | Span per run | Per simulated us |
 |---|---|---|---|---|---|
